@@ -1,0 +1,26 @@
+Biopotential amplifier, small-signal response
+.include $ROOT/spice/bioamp.spice
+.include $ROOT/bench/fixture.spice
+.option gmin=1e-18 abstol=1e-18
+
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+ren enable en 1k
+vecm ecm 0 {vdd/2}
+vsp sp ecm dc 0 ac 0.5
+vsn sn ecm dc 0 ac 0.5 180
+
+xelectrodes sp sn inp inn electrodes
+xreference iref reference
+xdut inp inn outp outn iref en vdd 0 bioamp
+xload outp outn load
+
+.control
+ac dec 20 1e-6 1meg
+let gain = db(v(outp) - v(outn))
+meas ac gain_db find gain at=1k
+let corner = gain_db - 3
+meas ac f_high_hz when gain=corner fall=last
+meas ac f_low_hz when gain=corner rise=1
+.endc
+.end

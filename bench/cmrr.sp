@@ -1,0 +1,31 @@
+Biopotential amplifier, common-mode rejection at 50 Hz
+.include $ROOT/spice/bioamp.spice
+.include $ROOT/bench/fixture.spice
+.option gmin=1e-18 abstol=1e-18
+
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+ren enable en 1k
+vecm ecm 0 {vdd/2}
+vsp sp ecm dc 0 ac 0.5
+vsn sn ecm dc 0 ac 0.5 180
+
+xelectrodes sp sn inp inn electrodes
+xreference iref reference
+xdut inp inn outp outn iref en vdd 0 bioamp
+xload outp outn load
+
+.control
+ac lin 1 50 50
+let differential = mag(v(outp) - v(outn))
+
+alter @vsp[acmag] = 1
+alter @vsn[acmag] = 1
+alter @vsn[acphase] = 0
+ac lin 1 50 50
+let common = mag(v(outp) - v(outn))
+
+let cmrr_db = db(ac1.differential / common)
+print cmrr_db
+.endc
+.end

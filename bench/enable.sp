@@ -1,0 +1,29 @@
+Biopotential amplifier, start-up from enable
+.include $ROOT/spice/bioamp.spice
+.include $ROOT/bench/fixture.spice
+.option gmin=1e-18 abstol=1e-18
+
+vdd vdd 0 {vdd}
+ven enable 0 pulse(0 {vdd} 20u 10n 10n 1 2)
+ren enable en 1k
+vecm ecm 0 {ecm*vdd}
+vsp sp ecm dc 0
+vsn sn ecm dc 0
+
+xelectrodes sp sn inp inn electrodes
+xreference iref reference
+xdut inp inn outp outn iref en vdd 0 bioamp
+xload outp outn load
+
+* Nodes that float while disabled start at the rail away from the electrodes.
+.param floating = {ecm < 0.5 ? vdd : 0}
+.ic v(outp)={floating} v(outn)={floating} v(xdut.gp)={floating} v(xdut.gn)={floating}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+tran 0.5u 320u
+wrdata enable.txt v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.xloops.vcm) v(vdd)
+.endc
+.end

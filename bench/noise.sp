@@ -1,0 +1,25 @@
+Biopotential amplifier, input-referred noise
+.include $ROOT/spice/bioamp.spice
+.include $ROOT/bench/fixture.spice
+.option gmin=1e-18 abstol=1e-18
+
+vdd vdd 0 {vdd}
+ven enable 0 {vdd}
+ren enable en 1k
+vecm ecm 0 {vdd/2}
+* The differential signal enters on one side only, so the input-referred noise is that of vsp.
+vsp sp ecm dc 0 ac 1
+vsn sn ecm dc 0
+
+xelectrodes sp sn inp inn electrodes
+xreference iref reference
+xdut inp inn outp outn iref en vdd 0 bioamp
+xload outp outn load
+
+.control
+noise v(outp, outn) vsp dec 20 10 5k
+setplot noise2
+let vn_uvrms = inoise_total * 1e6
+print vn_uvrms
+.endc
+.end

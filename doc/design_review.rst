@@ -1,0 +1,65 @@
+Design review
+=============
+
+The plan was read by reviewers who saw only the requirements and the plan, and who worked concrete cases through it by hand from the kit's model parameters. Each row below is a case that failed on the plan as first written, with the change that was made and the bench that now shows it. A second reading added rows 12 and 13. Nothing in this table was found by simulation. The benches named in the last column are where the simulated figures live.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1. A plain gate-sensing pair in the CMFB needs about 0.25 V of overdrive for a 0.25 V swing, so at ss, 1.7 V, 0 C its common source reaches a rail and the common-mode loop opens over most of each cycle.
+     - serious
+     - The CMFB senses the outputs linearly over 0.25 V each way and keeps its own devices inside the slow-corner stack.
+     - ``loop_cm`` at every corner, also with the outputs held 0.25 V apart, and ``cm_ripple_mv`` from ``tran``
+   * - 2. At ff, 70 C the pseudo-resistor conducts 100 to 300 times more than at tt. Sized for 1 Hz at tt it gives a high-pass corner of 100 Hz or more, a third-harmonic current far over budget, several uVrms of its own noise and gain droop at 1 kHz.
+     - serious
+     - The pseudo-resistor is sized at ff_hot for a high-pass corner of at most 4 Hz, a third-harmonic current of at most 0.3 pA at 0.25 V and at most 1 uVrms of noise. Odd symmetry removes its even harmonics and its drift only.
+     - ``pseudores`` at every corner, ``ac`` prints ``f_low_hz`` at every corner, ``tran`` and ``noise`` at ff_hot
+   * - 3. Only the pseudo-resistors restore the summing nodes, with a time constant of seconds to hours. Charge sharing at power-up, an electrode step or a power-down at 70 C leaves the input pair off and the outputs railed.
+     - serious
+     - A T-switch across each Cfb closes while en is low and for 50 to 100 us after the bias comes up, so the OTA runs as a follower and the summing nodes sit at vcm. Toggling en runs the reset again.
+     - ``ramp`` and ``enable`` with the electrodes at 0, VDD/2 and VDD
+   * - 4. A settle figure that looks only at the output common mode against the internal vcm passes outputs latched at opposite rails, a wrong vcm, stranded summing nodes and a disabled state held by gmin.
+     - serious
+     - The settle time ends only when the output common mode is within 10 mV of the bench's VDD/2, the differential output within 20 mV, both summing nodes within 30 mV of vcm and both outputs in range, all at once and to the end of the record.
+     - ``ramp`` and ``enable`` through ``bioamp.settle``
+   * - 5. A transient of a few ms sees almost none of the summing-node drift, while the forward and reverse threshold mismatch of the pseudo-resistor moves the input common mode by 11 to 33 mV at 3 sigma.
+     - serious
+     - The drift is found quasi-statically, as the DC offset at which the pseudo-resistor's cycle-averaged current under a 0.25 V, 1 kHz sine is zero, and is taken out of the tail margin.
+     - ``headroom`` over 30 mismatch samples at ss_cold
+   * - 6. At ss_cold a pseudo-resistor conducts about 1e-16 S, under the simulator's default gmin, and the default abstol leaves the summing-node operating point unresolved.
+     - serious
+     - Benches with a summing node set gmin and abstol to 1e-18. Pseudo-resistor wells tie to its own nodes. One recorded run shows the figures do not move when both are cut tenfold.
+     - every bench with a summing node, and the record in ``doc/notes``
+   * - 7. With a short input pair the lvt device's output resistance limits A0 to 76 to 79 dB, which costs 0.1 to 0.2 dB of gain and most of the distortion suppression.
+     - serious
+     - The input pair uses L of at least 1 um. The budget asks for A0 times beta of at least 500 at ss_cold at the swing peaks.
+     - ``ota_open`` prints ``a0_db`` and ``a0_peak_db`` at every corner
+   * - 8. The kit's FETs use tnoimod 1, and ngspice can under-report the thermal noise of a device at zero VDS in deep weak inversion, so the noise bench would miss the pseudo-resistor's term.
+     - serious
+     - A one-element bench compares the pseudo-resistor's .noise current with 4kT times its conductance at every corner.
+     - ``pseudores`` prints ``noise_ratio``
+   * - 9. Strong-inversion NMOS flicker at the input depends on L alone, and the sink term needs L beyond the model bins.
+     - minor
+     - Each sink is two devices in series inside the bins, and the budget gives the sinks 2.5 uVrms.
+     - ``noise``
+   * - 10. With the trough near 0.30 V the stretch dynamic range lands near 65 dB.
+     - minor (stretch)
+     - A sink VDSAT near 0.15 to 0.2 V and a noise aim of 4 uVrms.
+     - ``model`` (not built yet)
+   * - 11. The long sinks have an fT of only 3.5 to 4.5 MHz, so a large controlled share pulls the CMFB mirror pole below 1 MHz.
+     - minor
+     - The controlled share is at most about twice the CMFB's diode current.
+     - ``loop_cm`` at every corner
+   * - 12. With en tied to VDD and a 2 ms supply ramp, a plain timer ends the reset near 1.3 V while vcm is still rising, which strands the summing nodes tens to hundreds of mV away from vcm for seconds.
+     - serious
+     - The reset timer's capacitor is held discharged while the supply is still rising, so the reset ends only after the supply settles. The ramp bench ties en to VDD.
+     - ``ramp`` at three electrode levels
+   * - 13. The PMOS model has no well-to-substrate junction. The wells of a teraohm pseudo-resistor then carry the 1 kHz swing unevenly and leak, which makes a drift the headroom bench cannot see.
+     - serious
+     - The pseudo-resistor has a substrate port, and every one of its wells carries the kit's well-to-substrate diode with a drawn area and perimeter, in every bench.
+     - ``pseudores`` (``i_dc_fa``, ``i3_pa``) and ``headroom``

@@ -1,0 +1,43 @@
+* Biopotential amplifier, top level
+
+.subckt bioamp inp inn outp outn iref en vdd vss
+xloops inp inn outp outn iref en vdd vss gp gn gp gn cmfb cmfb bioamp_loops
+.ends bioamp
+
+* The amplifier with its two loops brought out, so benches can open them:
+* sump/sumn are the summing nodes, gatep/gaten the OTA gates, cmfbout the
+* CMFB output and cmfbin the sinks' control input. bioamp ties each pair.
+.subckt bioamp_loops inp inn outp outn iref en vdd vss sump sumn gatep gaten cmfbout cmfbin
+
+* bias, reset timer
+xbias iref en vbt vbp vcp vcn vbn vcm vdd vss bias
+xreset en vbn rst rstb vdd vss reset
+
+* core
+xota gatep gaten outp outn cmfbin vbt vbp vcp vcn vbn vdd vss ota
+xcmfb outp outn vcm cmfbout vbp vbn vdd vss cmfb
+
+* input and feedback capacitors
+xcinp inp sump capin
+xcinn inn sumn capin
+xcfbp outn sump capfb
+xcfbn outp sumn capfb
+
+* DC feedback and reset
+xprp sump outn vss pseudores
+xprn sumn outp vss pseudores
+xswp sump outn rst rstb vcm vdd vss resetswitch
+xswn sumn outp rst rstb vcm vdd vss resetswitch
+
+* estimated wiring until the core is drawn
+* Summing-node wiring is kept short, because every fF across Cfb costs 0.045 dB of gain.
+cwsp sump vss 20f
+cwsn sumn vss 20f
+cwfp sump outn 0.5f
+cwfn sumn outp 0.5f
+cwop outp vss 50f
+cwon outn vss 50f
+cwcm cmfbin vss 10f
+cwvcm vcm vss 50f
+
+.ends bioamp_loops
