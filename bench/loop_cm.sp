@@ -24,6 +24,9 @@ vinj cmfbin cmfbout dc 0 ac 1
 iinj 0 cmfbin dc 0 ac 0
 
 .control
+* The teraohm summing nodes defeat Newton's method at ss_cold, so the operating
+* point comes from 500 us of start-up transient, reset included.
+optran 0 0 0 0.5u 500u 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
@@ -46,7 +49,6 @@ alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
 ac dec 20 10 100meg
 let tv = -v(cmfbout) / v(cmfbin)
-let apart = v(outp) - v(outn)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 20 10 100meg

@@ -22,6 +22,9 @@ iinjp 0 gatep dc 0 ac 0
 iinjn 0 gaten dc 0 ac 0 180
 
 .control
+* The teraohm summing nodes defeat Newton's method at ss_cold, so the operating
+* point comes from 500 us of start-up transient, reset included.
+optran 0 0 0 0.5u 500u 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

@@ -17,6 +17,9 @@ xdut inp inn outp outn iref en vdd 0 bioamp
 xload outp outn load
 
 .control
+* The teraohm summing nodes defeat Newton's method at ss_cold, so the operating
+* point comes from 500 us of start-up transient, reset included.
+optran 0 0 0 0.5u 500u 0
 noise v(outp, outn) vsp dec 20 10 5k
 setplot noise2
 let vn_uvrms = inoise_total * 1e6

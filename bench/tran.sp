@@ -1,15 +1,17 @@
 Biopotential amplifier, 1 kHz large-signal response
 .include $ROOT/spice/bioamp.spice
 .include $ROOT/bench/fixture.spice
-.option gmin=1e-18 abstol=1e-18 reltol=1e-5 vntol=1e-9
+.option gmin=1e-18 abstol=1e-18
 
-vdd vdd 0 {vdd}
-ven enable 0 {vdd}
-ren enable en 1k
+* Power-up and reset first, so the summing nodes start from the state the
+* reset leaves and not from an operating point that gmin decides.
+vdd vdd 0 pwl(0 0 20u {vdd})
+ren vdd en 1k
 vecm ecm 0 {vdd/2}
-* 10 mVpp differential, 1 kHz
-vsp sp ecm dc 0 sin(0 2.5m 1k)
-vsn sn ecm dc 0 sin(0 -2.5m 1k)
+
+* 10 mVpp differential at 1 kHz, from 0.5 ms, after the reset has ended
+vsp sp ecm dc 0 sin(0 2.5m 1k 0.5m)
+vsn sn ecm dc 0 sin(0 -2.5m 1k 0.5m)
 
 xelectrodes sp sn inp inn electrodes
 xreference iref reference
@@ -20,7 +22,7 @@ xload outp outn load
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 0.25u 5m 0 0.25u
+tran 0.5u 5m 0 0.5u uic
 wrdata tran.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

@@ -7,28 +7,31 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
 
 * reference diode, 1 uA from iref, one unit of the OTA sink stack
-xrefa iref iref refmid vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ VDSAT 0.18 for L 40 in all, table nfet_01v8 L=20 VGS=0.725
-xrefb refmid iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lower half of the reference stack
+xrefa iref iref refmid vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ VDSAT 0.18 for L 40 in all, table nfet_01v8 L=20 VGS=0.725
+xrefb refmid iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lower half of the reference stack
 
 * vbn follows iref only while enabled, so iref keeps its own diode in every state
 xpassbn iref en vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch on a gate line, no DC current
 xoffbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down while disabled
 
 * tail bias, 1 uA
-xnbt1 vbt vbn nbt vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference stack
-xnbt2 nbt vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference stack
-xpbt vbt vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the tail, gm/ID 10.9, table pfet_01v8_lvt L=4 VGS=0.6
+xnbt1 vbt vbn nbt vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the reference stack
+xnbt2 nbt vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the reference stack
+xpbt tailrep vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the tail, gm/ID 10.9, table pfet_01v8_lvt L=4 VGS=0.6
+* The diode is closed through a copy of one input device at vcm, so the tail
+* reference sees the same drain voltage as the OTA tail at every corner.
+xpinrep vbt vcm tailrep tailrep sky130_fd_pr__pfet_01v8_lvt w=50 l=4 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9 $ input device at 1 uA for about its current density, table pfet_01v8_lvt L=4 VGS=0.46
 xoffbt vbt en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up while disabled, high-VT for low leakage
 
 * PMOS source bias, 1 uA
-xnbp1 vbp vbn nbp vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference stack
-xnbp2 nbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference stack
+xnbp1 vbp vbn nbp vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the reference stack
+xnbp2 nbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the reference stack
 xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ two OTA source units, gm/ID 10.5, table pfet_01v8_lvt L=8 VGS=0.625
 xoffbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up while disabled
 
 * PMOS cascode bias, 1 uA into a self-cascode stack
-xncp1 vcp vbn ncp vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference stack
-xncp2 ncp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the reference stack
+xncp1 vcp vbn ncp vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the reference stack
+xncp2 ncp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the reference stack
 xpcpd vcp vcp srccp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ two OTA cascode units, gm/ID 13.3, table pfet_01v8_lvt L=8 VGS=0.55
 xpcpt srccp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, so it sits near 0.3 V in triode, like the OTA sources
 xoffcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up while disabled
@@ -36,7 +39,7 @@ xoffcp vcp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * NMOS cascode bias, 1 uA into a self-cascode stack
 xpcn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=8 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ two OTA source units
 xncnd vcn vcn srccn vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two OTA cascode units, gm/ID 17.3, table nfet_01v8 L=8 VGS=0.6
-xncnb srccn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow, so it sits near 0.33 V, above the sink VDSAT
+xncnb srccn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, so the fold sits near 0.33 V, about 0.15 V above the sink VDSAT
 xoffcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down while disabled
 
 * VDD/2 from two identical diode-connected PMOS, each in its own well

@@ -15,7 +15,7 @@ xreset en vbn rst rstb vdd vss reset
 
 * core
 xota gatep gaten outp outn cmfbin vbt vbp vcp vcn vbn vdd vss ota
-xcmfb outp outn vcm cmfbout vbp vbn vdd vss cmfb
+xcmfb outp outn vcm cmfbout vbp vbn vdd vss rst rstb cmfb
 
 * input and feedback capacitors
 xcinp inp sump capin

@@ -10,15 +10,16 @@ xtail tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=12 ad=13.92 as=16
 xin1 foldn gp tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ gm/ID 16.6 at 6 uA, table pfet_01v8_lvt L=4 VGS=0.46, L 4 for gm*rds 220 at the fold
 xin2 foldp gn tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ gm/ID 16.6 at 6 uA, table pfet_01v8_lvt L=4 VGS=0.46, L 4 for gm*rds 220 at the fold
 
-* fixed sinks, 5 uA, two devices in series
-xsinkn1 foldn vbn sinkn vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ VDSAT 0.18 for L 40 in all, table nfet_01v8 L=20 VGS=0.725, five bias units
-xsinkn2 sinkn vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ lower half of the same stack
-xsinkp1 foldp vbn sinkp vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ VDSAT 0.18 for L 40 in all, table nfet_01v8 L=20 VGS=0.725, five bias units
-xsinkp2 sinkp vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ lower half of the same stack
+* fixed sinks, 4.5 uA, two devices in series
+xsinkn1 foldn vbn sinkn vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ VDSAT 0.18 for L 40 in all, table nfet_01v8 L=20 VGS=0.725, 4.5 bias units
+xsinkn2 sinkn vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ lower half of the same stack
+xsinkp1 foldp vbn sinkp vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ VDSAT 0.18 for L 40 in all, table nfet_01v8 L=20 VGS=0.725, 4.5 bias units
+xsinkp2 sinkp vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ lower half of the same stack
 
-* controlled sinks, 1.5 uA each, copies of the CMFB diode
-xctrln foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10.9 VDSAT 0.16, table nfet_01v8 L=16 VGS=0.7, L 16 keeps the mirror pole near 1.6 MHz
-xctrlp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10.9 VDSAT 0.16, table nfet_01v8 L=16 VGS=0.7
+* controlled sinks, 2 uA each, copies of the CMFB diode made 5 % wider to make
+* up for the diode's larger VDS
+xctrln foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=16 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ gm/ID 10.9 VDSAT 0.16, table nfet_01v8 L=16 VGS=0.7, L 16 keeps the mirror pole near 1.5 MHz
+xctrlp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=16 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ gm/ID 10.9 VDSAT 0.16, table nfet_01v8 L=16 VGS=0.7
 
 * NMOS cascodes, 0.5 uA
 xcasn1 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 17.3 near peak gm*rds 350, table nfet_01v8 L=8 VGS=0.6
