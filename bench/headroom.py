@@ -2,15 +2,24 @@
 """Input-tail headroom of the amplifier, with the pseudo-resistor's drift."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-TAIL = "@m.xdut.xloops.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[id]"
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bioamp.waveform import read_wrdata  # noqa: E402
+from bioamp import MeasurementError  # noqa: E402
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SWING = 0.25
+TAIL = "@m.xdut.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
 class BenchError(Exception):
@@ -24,14 +33,14 @@ def environment(name):
     return value
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, errors_allowed=False):
     """Run one deck in the bench folder and return its output."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+    if run.returncode != 0 or (not errors_allowed and re.search(r"^\s*Error", log, re.MULTILINE)):
         raise BenchError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
     return log
 
@@ -47,27 +56,55 @@ def value(log, name):
 
 
 def drift_deck(header, netlist, offset):
-    # Summing-node end held at vcm plus the offset, output end swinging 0.25 V at 1 kHz.
-    # The open reset switch sits on the same node, so its leakage counts too.
+    # Summing-node end held at vcm plus the offset, output end swept quasi-statically over the
+    # 0.25 V swing. The open reset switch sits on the same node, so its leakage counts too.
+    # The stack's operating point converges at ss_cold only with a loose reltol and the default
+    # abstol, as in the element bench. At tt the drift moved 0.16 mV between this and
+    # abstol=1e-18 with reltol=1e-2, and 0.1 mV against reltol=1e-3.
     return f"""headroom drift, offset {offset:.6f} V
 .include {header}
 .include {netlist}
-.option gmin=1e-18 abstol=1e-19 reltol=1e-6
+.option gmin=1e-18 reltol=1e-2 itl1=2000 itl2=2000
 vdd vdd 0 {{vdd}}
-vsum sum 0 dc {{vdd/2 + {offset:.9f}}}
-vout out 0 dc {{vdd/2}} sin({{vdd/2}} 0.25 1k)
+vcm vcm 0 dc {{vdd/2}}
+vsum sum vcm dc {offset:.9f}
+vout out below dc 0
+vbelow vcm below dc 0
 vrst rst 0 dc 0
 vrstb rstb 0 dc {{vdd}}
-vcm vcm 0 dc {{vdd/2}}
 xres sum out 0 pseudores
 xswitch sum out rst rstb vcm vdd 0 resetswitch
 .control
-tran 2u 3m 0 2u
-meas tran average avg i(vsum) from=2m to=3m
-print average
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+* from 0 V outward each way, since the operating point converges there and each point starts
+* from the one before: vout raises the output end, vbelow lowers it
+dc vout 0 {SWING:.4f} {SWING / 50:.6f}
+let i_sum = -i(vsum)
+wrdata drift_up.txt i_sum
+dc vbelow 0 {SWING:.4f} {SWING / 50:.6f}
+let i_sum = -i(vsum)
+wrdata drift_down.txt i_sum
 .endc
 .end
 """
+
+
+def cycle_average(folder, header, netlist, offset):
+    """Current out of the summing node, averaged over one cycle of the output sine."""
+    log = simulate(folder, "drift", drift_deck(header, netlist, offset))
+    # A stack that Newton's method missed falls back to a transient operating point, which
+    # leaves its inner nodes far from DC; its currents are not a DC sweep.
+    if re.search(r"transient op|stepping failed", log, re.IGNORECASE):
+        raise BenchError(f"the drift operating point at an offset of {offset * 1e3:.3f} mV "
+                         f"needed a fallback, see {folder / 'drift.log'}")
+    up = read_wrdata(folder / "drift_up.txt")
+    down = read_wrdata(folder / "drift_down.txt")
+    swept = np.concatenate([-down.real("v-sweep")[::-1], up.real("v-sweep")[1:]])
+    current = np.concatenate([down.real("i_sum")[::-1], up.real("i_sum")[1:]])
+    phase = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+    return float(np.mean(np.interp(SWING * np.sin(phase), swept, current)))
 
 
 def tail_deck(header, netlist, shifts):
@@ -93,6 +130,8 @@ xload outp outn load
 vshiftp gatep sump dc 0
 vshiftn gaten sumn dc 0
 .control
+* Newton, gmin and source stepping first; a start-up transient of 500 us where they fail
+optran 1 1 1 0.5u 500u 0
 foreach shift {steps}
   alter vshiftp dc = $shift
   alter vshiftn dc = $shift
@@ -107,17 +146,24 @@ end
 """
 
 
-def find_drift(folder, header, netlist, span=0.2, resolution=20e-6):
-    """Offset at which the cycle-averaged current is zero, by bisection."""
+def find_drift(folder, header, netlist, spans=(0.01, 0.03, 0.1), resolution=20e-6):
+    """Offset at which the cycle-averaged current is zero, by bisection.
+
+    The bracket starts narrow and widens, because the stack's operating point is hardest to
+    find far from zero offset.
+    """
 
     def current(offset):
-        log = simulate(folder, "drift", drift_deck(header, netlist, offset))
-        return value(log, "average")
+        return cycle_average(folder, header, netlist, offset)
 
-    low, high = -span, span
-    at_low, at_high = current(low), current(high)
-    if at_low * at_high > 0:
-        raise BenchError(f"no zero of the averaged current within +-{span} V ({at_low:.3g} A, {at_high:.3g} A)")
+    for span in spans:
+        low, high = -span, span
+        at_low, at_high = current(low), current(high)
+        if at_low * at_high <= 0:
+            break
+    else:
+        raise BenchError(f"no zero of the averaged current within +-{spans[-1]} V "
+                         f"({at_low:.3g} A, {at_high:.3g} A)")
     while high - low > resolution:
         middle = (low + high) / 2
         at_middle = current(middle)
@@ -128,25 +174,37 @@ def find_drift(folder, header, netlist, span=0.2, resolution=20e-6):
     return (low + high) / 2
 
 
-def tail_limit(folder, header, netlist, step=0.005, top=0.5):
-    """Rise of the input common mode at which the tail current falls 1%."""
+def tail_limit(folder, header, netlist, step=0.01, top=0.2):
+    """Rise of the input common mode at which the tail current falls 1%.
+
+    The sweep runs on past the crossing, and an operating point that fails there is
+    ignored; one that fails before the crossing is found fails the bench.
+    """
     count = int(round(top / step))
     shifts = [index * step for index in range(count + 1)]
-    log = simulate(folder, "tail", tail_deck(header, netlist, shifts))
+    log = simulate(folder, "tail", tail_deck(header, netlist, shifts), errors_allowed=True)
     points = []
     for line in log.splitlines():
         fields = line.split()
-        if fields[:1] == ["point"]:
-            if len(fields) != 4:
-                raise BenchError(f"unreadable line: {line!r}")
-            points.append(tuple(float(field) for field in fields[1:]))
+        if fields[:1] != ["point"]:
+            continue
+        try:
+            values = tuple(float(field) for field in fields[1:])
+        except ValueError:
+            raise BenchError(f"unreadable line: {line!r}") from None
+        points.append(values if len(values) == 3 and all(map(math.isfinite, values)) else None)
     if len(points) != len(shifts):
         raise BenchError(f"{len(points)} of {len(shifts)} operating points came back")
-    reference = points[0][1]
-    if reference <= 0:
+    if points[0] is None or points[0][1] <= 0:
         raise BenchError("no tail current at the operating point")
+    reference = points[0][1]
     threshold = 0.99 * reference
-    for (shift_a, tail_a, _), (shift_b, tail_b, _) in zip(points, points[1:]):
+    for index, (first, second) in enumerate(zip(points, points[1:])):
+        if second is None:
+            raise BenchError(f"the operating point at a rise of {shifts[index + 1]:.3f} V failed "
+                             "before the tail current fell 1%")
+        shift_a, tail_a, _ = first
+        shift_b, tail_b, _ = second
         if tail_a >= threshold > tail_b:
             return shift_a + (shift_b - shift_a) * (tail_a - threshold) / (tail_a - tail_b), points[0][2]
     raise BenchError(f"the tail current stays within 1% up to a rise of {top} V; widen the sweep")
@@ -160,15 +218,16 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         (folder / ".spiceinit").write_text(SPICEINIT)
-        drift = find_drift(folder, header, netlist)
         limit, operating = tail_limit(folder, header, netlist)
-    except BenchError as error:
+        print(f"input_cm_v = {operating:.4f}")
+        print(f"tail_limit_mv = {limit * 1e3:.2f}")
+        sys.stdout.flush()
+        drift = find_drift(folder, header, netlist)
+    except (BenchError, MeasurementError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
     # A drift of either sign is taken off the margin, so the figure never gains from it.
     print(f"drift_mv = {drift * 1e3:.4f}")
-    print(f"input_cm_v = {operating:.4f}")
-    print(f"tail_limit_mv = {limit * 1e3:.2f}")
     print(f"tail_margin_mv = {(limit - abs(drift)) * 1e3:.2f}")
     return 0
 

@@ -7,26 +7,33 @@ vdd vdd 0 {vdd}
 ven enable 0 {vdd}
 ren enable en 1k
 vecm ecm 0 {vdd/2}
-vsp sp ecm dc 0
-vsn sn ecm dc 0
+* In the second pair of runs the electrodes step 5 mV apart once reset has ended, which puts the
+* outputs 0.25 V each side of their common mode; Cfb holds them there for Cfb/g0, 0.1 s at ff_hot.
+* The operating-point transient holds sources at their DC values, so the step follows the
+* amplifier's own reset line, filtered to a 20 us edge.
+.param apart=0
+bsp stepp ecm v = {2.5m*apart} * (1 - v(xdut.rst) / v(vdd))
+rsp stepp sp 20k noisy=0
+csp sp ecm 1n
+bsn stepn ecm v = {-2.5m*apart} * (1 - v(xdut.rst) / v(vdd))
+rsn stepn sn 20k noisy=0
+csn sn ecm 1n
 
 xelectrodes sp sn inp inn electrodes
 xreference iref reference
-xdut inp inn outp outn iref en vdd 0 sump sumn gatep gaten cmfbout cmfbin bioamp_loops
+xdut inp inn outp outn iref en vdd 0 gp gn gp gn cmfbout cmfbin bioamp_loops
 xload outp outn load
-
-* DC offsets at the gates hold the outputs apart in the second pair of runs
-voffp gatep sump dc 0
-voffn gaten sumn dc 0
 
 * Middlebrook probe on the sinks' control line
 vinj cmfbin cmfbout dc 0 ac 1
 iinj 0 cmfbin dc 0 ac 0
 
 .control
-* The teraohm summing nodes defeat Newton's method at ss_cold, so the operating
-* point comes from 500 us of start-up transient, reset included.
-optran 0 0 0 0.5u 500u 0
+* Operating point: Newton, then gmin stepping, then source stepping; where all three fail
+* (ss_cold, whose pseudo-resistors conduct about 1e-16 S) 500 us of start-up transient, reset
+* included. That transient leaves the pseudo-resistors' inner nodes unsettled, so f_low_hz and
+* the pseudo-resistor noise read low at ss_cold; the log says which method served.
+optran 1 1 1 0.5u 500u 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
@@ -42,9 +49,14 @@ let t_re = real(t)
 let t_im = imag(t)
 wrdata loop.txt t_re t_im
 
-* outputs 0.25 V each side of their common mode
-alter voffp dc = 0.25
-alter voffn dc = -0.25
+* outputs 0.25 V each side of their common mode: the operating point is the start-up
+* transient alone, so that the step is in it
+alterparam apart=1
+reset
+optran 0 0 0 0.5u 500u 0
+op
+let apart_v = v(outp) - v(outn)
+print apart_v
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
 ac dec 20 10 100meg

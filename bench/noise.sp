@@ -1,4 +1,6 @@
 Biopotential amplifier, input-referred noise
+* Run by bench/noise.py, which adds what ngspice leaves out of the pseudo-resistor and the open
+* reset switch (see bench/noise_replica.sp).
 .include $ROOT/spice/bioamp.spice
 .include $ROOT/bench/fixture.spice
 .option gmin=1e-18 abstol=1e-18
@@ -20,9 +22,15 @@ xload outp outn load
 * The teraohm summing nodes defeat Newton's method at ss_cold, so the operating
 * point comes from 500 us of start-up transient, reset included.
 optran 0 0 0 0.5u 500u 0
-noise v(outp, outn) vsp dec 20 10 5k
+noise v(outp, outn) vsp dec 20 10 10k
 setplot noise2
-let vn_uvrms = inoise_total * 1e6
-print vn_uvrms
+* inoise_total here spans the whole sweep, 10 Hz to 10 kHz; the row's band is taken in Python
+let vn_ngspice_uvrms = inoise_total * 1e6
+print vn_ngspice_uvrms
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -78,16 +78,19 @@ def _segment(f1, f2, s1, s2):
 
 
 def thermal_current_psd(conductance, temperature_c):
-    """4kTg of a conductance, A^2/Hz."""
-    if conductance < 0:
-        raise MeasurementError(f"negative conductance {conductance:g} S")
-    return 4 * BOLTZMANN * (temperature_c + 273.15) * conductance
+    """4kTg of a conductance (a number or one per frequency), A^2/Hz."""
+    conductance = np.asarray(conductance, dtype=float)
+    if np.any(conductance < 0):
+        raise MeasurementError(f"negative conductance {conductance.min():g} S")
+    result = 4 * BOLTZMANN * (temperature_c + 273.15) * conductance
+    return float(result) if result.ndim == 0 else result
 
 
 def referred_current_psd(frequency, current_psd, capacitance):
     """Input-referred V^2/Hz of a current noise at a node reached through a capacitance."""
-    if capacitance <= 0:
-        raise MeasurementError(f"capacitance must be positive, got {capacitance:g} F")
+    capacitance = np.asarray(capacitance, dtype=float)
+    if np.any(capacitance <= 0):
+        raise MeasurementError(f"capacitance must be positive, got {capacitance.min():g} F")
     frequency = np.asarray(frequency, dtype=float)
     return current_psd / (2 * math.pi * frequency * capacitance) ** 2
 
@@ -133,15 +136,24 @@ def main(argv=None):
                              help="extra noise conductance at each summing node, S")
     conductance.add_argument("--conductance-from", metavar="FILE:NAME",
                              help="read that conductance from a 'NAME = number' line in FILE")
-    options.add_argument("--capacitance", type=float, help="Cin that refers it to the input, F")
+    conductance.add_argument("--conductance-column", metavar="COLUMN",
+                             help="real part of the admittance at each frequency, S, a column of --file")
+    capacitance = options.add_mutually_exclusive_group()
+    capacitance.add_argument("--capacitance", type=float, help="Cin that refers it to the input, F")
+    capacitance.add_argument("--capacitance-column", metavar="COLUMN",
+                             help="Cin at each frequency, F, a column of --file")
     options.add_argument("--sources", type=int, help="how many such nodes add their noise")
     options.add_argument("--temperature", type=float, default=None,
                          help="deg C (default: $SIGNOFF_TEMP)")
     arguments = options.parse_args(argv)
 
-    correcting = arguments.conductance is not None or arguments.conductance_from
-    if correcting and (arguments.capacitance is None or arguments.sources is None):
-        options.error("a conductance needs --capacitance and --sources")
+    correcting = (arguments.conductance is not None or arguments.conductance_from
+                  or arguments.conductance_column)
+    has_capacitance = arguments.capacitance is not None or arguments.capacitance_column
+    if correcting and (not has_capacitance or arguments.sources is None):
+        options.error("a conductance needs --capacitance (or --capacitance-column) and --sources")
+    if not correcting and (has_capacitance or arguments.sources is not None):
+        options.error("--capacitance and --sources go with a conductance")
 
     def body():
         table = read_wrdata(data_path(arguments, arguments.file))
@@ -151,7 +163,12 @@ def main(argv=None):
         if not correcting:
             return {"vn_uvrms": simulated}
 
-        if arguments.conductance_from:
+        if arguments.conductance_column:
+            siemens = table.real(arguments.conductance_column)
+            if np.any(siemens < 0) or not np.all(np.isfinite(siemens)):
+                raise MeasurementError(f"column {arguments.conductance_column} holds a negative "
+                                       "or non-finite conductance")
+        elif arguments.conductance_from:
             name_of_file, _, name = arguments.conductance_from.rpartition(":")
             if not name_of_file or not name:
                 raise MeasurementError("--conductance-from takes FILE:NAME")
@@ -170,8 +187,15 @@ def main(argv=None):
         if arguments.sources < 1:
             raise MeasurementError("--sources must be at least 1")
 
+        if arguments.capacitance_column:
+            farads = table.real(arguments.capacitance_column)
+            if np.any(farads <= 0) or not np.all(np.isfinite(farads)):
+                raise MeasurementError(f"column {arguments.capacitance_column} holds a capacitance "
+                                       "that is not positive")
+        else:
+            farads = arguments.capacitance
         current = arguments.sources * thermal_current_psd(siemens, temperature)
-        extra = referred_current_psd(frequency, current, arguments.capacitance)
+        extra = referred_current_psd(frequency, current, farads)
         added = math.sqrt(band_power(frequency, extra, arguments.f_low, arguments.f_high)) * 1e6
         total = integrated_uvrms(frequency, density, arguments.f_low, arguments.f_high, extra)
         return {"vn_uvrms": total, "vn_simulated_uvrms": simulated, "vn_added_uvrms": added}

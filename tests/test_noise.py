@@ -165,3 +165,46 @@ def test_cli_missing_file_fails(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no such file" in captured.err
+
+
+def admittance_file(wrdata, conductance, capacitance, density=5e-8):
+    size = len(GRID)
+    return wrdata({"frequency": GRID, "inoise_spectrum": np.full(size, density),
+                   "g_sum": conductance(GRID), "c_in": np.full(size, capacitance)},
+                  name="noise.txt")
+
+
+def test_cli_conductance_column_constant_matches_scalar(wrdata, capsys):
+    path = admittance_file(wrdata, lambda f: np.full(len(f), 2e-15), 20e-12)
+    assert main(["--dir", str(path.parent), "--conductance-column", "g_sum",
+                 "--capacitance-column", "c_in", "--sources", "2", "--temperature", "70"]) == 0
+    columns = parse(capsys.readouterr().out)
+    assert main(["--dir", str(path.parent), "--conductance", "2e-15",
+                 "--capacitance", "20e-12", "--sources", "2", "--temperature", "70"]) == 0
+    assert columns == parse(capsys.readouterr().out)
+
+
+def test_cli_conductance_column_rising_with_frequency(wrdata, capsys):
+    # g = g1 * f / 1 Hz makes the referred PSD 1/f, whose band power is a logarithm
+    g1, capacitance = 1e-17, 10e-12
+    path = admittance_file(wrdata, lambda f: g1 * f, capacitance)
+    assert main(["--dir", str(path.parent), "--conductance-column", "g_sum",
+                 "--capacitance-column", "c_in", "--sources", "1", "--temperature", "27"]) == 0
+    result = parse(capsys.readouterr().out)
+    power = 4 * BOLTZMANN * 300.15 * g1 / (2 * math.pi * capacitance) ** 2 * math.log(500)
+    assert result["vn_added_uvrms"] == pytest.approx(math.sqrt(power) * 1e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("bad", [-1e-15, float("nan")])
+def test_cli_bad_conductance_column_fails(wrdata, capsys, bad):
+    path = admittance_file(wrdata, lambda f: np.where(f > 100, bad, 1e-15), 20e-12)
+    assert main(["--dir", str(path.parent), "--conductance-column", "g_sum",
+                 "--capacitance", "20e-12", "--sources", "2", "--temperature", "27"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_cli_capacitance_without_conductance_is_refused(wrdata):
+    path = noise_file(wrdata)
+    with pytest.raises(SystemExit) as stop:
+        main(["--dir", str(path.parent), "--capacitance", "20e-12"])
+    assert stop.value.code == 2
