@@ -2,7 +2,6 @@
 """Input-tail headroom of the amplifier, with the pseudo-resistor's drift."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -40,7 +39,7 @@ def simulate(folder, name, text, errors_allowed=False):
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or (not errors_allowed and re.search(r"^\s*Error", log, re.MULTILINE)):
+    if not errors_allowed and (run.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE)):
         raise BenchError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
     return log
 
@@ -107,9 +106,11 @@ def cycle_average(folder, header, netlist, offset):
     return float(np.mean(np.interp(SWING * np.sin(phase), swept, current)))
 
 
-def tail_deck(header, netlist, shifts):
-    # DC offsets at the OTA gates raise the input common mode, while the
-    # pseudo-resistors keep the summing nodes at the outputs' DC level.
+def tail_deck(header, netlist, shifts, time_step):
+    # DC offsets at the OTA gates raise the input common mode. Each point is a fresh
+    # start-up with its offsets in place, so the reset leaves the summing nodes at vcm and
+    # the gates sit the offset above it. A DC sweep from point to point does not serve: at
+    # ss_cold the summing nodes jump between solutions from one point to the next.
     steps = " ".join(f"{shift:.4f}" for shift in shifts)
     return f"""headroom tail
 .include {header}
@@ -130,8 +131,7 @@ xload outp outn load
 vshiftp gatep sump dc 0
 vshiftn gaten sumn dc 0
 .control
-* Newton, gmin and source stepping first; a start-up transient of 500 us where they fail
-optran 1 1 1 0.5u 500u 0
+optran 0 0 0 {time_step} 500u 0
 foreach shift {steps}
   alter vshiftp dc = $shift
   alter vshiftn dc = $shift
@@ -146,25 +146,31 @@ end
 """
 
 
-def find_drift(folder, header, netlist, spans=(0.01, 0.03, 0.1), resolution=20e-6):
+def find_drift(folder, header, netlist, step=0.005, reach=0.1, resolution=20e-6):
     """Offset at which the cycle-averaged current is zero, by bisection.
 
-    The bracket starts narrow and widens, because the stack's operating point is hardest to
-    find far from zero offset.
+    The stack's operating point is hardest to find far from zero offset, so the bracket is
+    found by walking out from zero in the direction that the current points.
     """
 
     def current(offset):
         return cycle_average(folder, header, netlist, offset)
 
-    for span in spans:
-        low, high = -span, span
-        at_low, at_high = current(low), current(high)
+    at_zero = current(0.0)
+    if at_zero == 0:
+        return 0.0
+    # a positive current out of the node means the offset must fall to meet zero
+    direction = -1.0 if at_zero > 0 else 1.0
+    low, at_low = 0.0, at_zero
+    while True:
+        high = low + direction * step
+        if abs(high) > reach:
+            raise BenchError(f"no zero of the averaged current within {reach} V of vcm")
+        at_high = current(high)
         if at_low * at_high <= 0:
             break
-    else:
-        raise BenchError(f"no zero of the averaged current within +-{spans[-1]} V "
-                         f"({at_low:.3g} A, {at_high:.3g} A)")
-    while high - low > resolution:
+        low, at_low = high, at_high
+    while abs(high - low) > resolution:
         middle = (low + high) / 2
         at_middle = current(middle)
         if (at_middle > 0) == (at_high > 0):
@@ -174,39 +180,55 @@ def find_drift(folder, header, netlist, spans=(0.01, 0.03, 0.1), resolution=20e-
     return (low + high) / 2
 
 
-def tail_limit(folder, header, netlist, step=0.01, top=0.2):
-    """Rise of the input common mode at which the tail current falls 1%.
-
-    The sweep runs on past the crossing, and an operating point that fails there is
-    ignored; one that fails before the crossing is found fails the bench.
-    """
-    count = int(round(top / step))
-    shifts = [index * step for index in range(count + 1)]
-    log = simulate(folder, "tail", tail_deck(header, netlist, shifts), errors_allowed=True)
-    points = []
+def tail_points(folder, header, netlist, shifts, time_step, name):
+    """{shift: (tail, gate)} for the points that worked, and the shifts that failed."""
+    log = simulate(folder, name, tail_deck(header, netlist, shifts, time_step), errors_allowed=True)
+    good, failed = {}, []
     for line in log.splitlines():
         fields = line.split()
         if fields[:1] != ["point"]:
             continue
         try:
-            values = tuple(float(field) for field in fields[1:])
+            values = [float(field) for field in fields[1:]]
         except ValueError:
-            raise BenchError(f"unreadable line: {line!r}") from None
-        points.append(values if len(values) == 3 and all(map(math.isfinite, values)) else None)
-    if len(points) != len(shifts):
-        raise BenchError(f"{len(points)} of {len(shifts)} operating points came back")
-    if points[0] is None or points[0][1] <= 0:
+            raise BenchError(f"unreadable line in {name}.log: {line!r}") from None
+        if len(values) == 3 and all(np.isfinite(values)):
+            good[round(values[0], 6)] = (values[1], values[2])
+        elif len(values) == 2 and np.isnan(values[1]):
+            failed.append(values[0])
+        else:
+            raise BenchError(f"unreadable line in {name}.log: {line!r}")
+    if len(good) + len(failed) != len(shifts):
+        raise BenchError(f"{len(good) + len(failed)} of {len(shifts)} operating points came back in {name}.log")
+    return good, failed
+
+
+def tail_limit(folder, header, netlist, step=0.01, top=0.15):
+    """Rise of the input common mode at which the tail current falls 1%, and the points lost.
+
+    Now and then the start-up transient of one point stops with 'timestep too small'. Those
+    points run once more with a finer step. A point that fails again is dropped, but the first
+    point and the two that bracket the 1% crossing must be good and no more than two steps
+    apart, or the bench fails.
+    """
+    count = int(round(top / step))
+    shifts = [round(index * step, 6) for index in range(count + 1)]
+    good, failed = tail_points(folder, header, netlist, shifts, "0.5u", "tail")
+    if failed:
+        again, failed = tail_points(folder, header, netlist, failed, "0.3u", "tail_again")
+        good.update(again)
+    points = [(shift, *good[shift]) for shift in shifts if shift in good]
+    if not points or points[0][0] != 0 or points[0][1] <= 0:
         raise BenchError("no tail current at the operating point")
     reference = points[0][1]
     threshold = 0.99 * reference
-    for index, (first, second) in enumerate(zip(points, points[1:])):
-        if second is None:
-            raise BenchError(f"the operating point at a rise of {shifts[index + 1]:.3f} V failed "
-                             "before the tail current fell 1%")
-        shift_a, tail_a, _ = first
-        shift_b, tail_b, _ = second
+    for (shift_a, tail_a, _), (shift_b, tail_b, _) in zip(points, points[1:]):
         if tail_a >= threshold > tail_b:
-            return shift_a + (shift_b - shift_a) * (tail_a - threshold) / (tail_a - tail_b), points[0][2]
+            if shift_b - shift_a > 2.5 * step:
+                raise BenchError(f"the points between {shift_a:.3f} V and {shift_b:.3f} V failed, "
+                                 "where the tail current falls through 1%")
+            crossing = shift_a + (shift_b - shift_a) * (tail_a - threshold) / (tail_a - tail_b)
+            return crossing, points[0][2], len(failed)
     raise BenchError(f"the tail current stays within 1% up to a rise of {top} V; widen the sweep")
 
 
@@ -218,8 +240,9 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         (folder / ".spiceinit").write_text(SPICEINIT)
-        limit, operating = tail_limit(folder, header, netlist)
+        limit, operating, lost = tail_limit(folder, header, netlist)
         print(f"input_cm_v = {operating:.4f}")
+        print(f"tail_points_lost = {lost}")
         print(f"tail_limit_mv = {limit * 1e3:.2f}")
         sys.stdout.flush()
         drift = find_drift(folder, header, netlist)
