@@ -3,9 +3,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac tran noise cmrr idd loop_dm loop_cm ramp enable headroom pseudores ota_open
+ELEMENTS := pseudores ota_open
+CORNERS := tt ss_cold ff_hot
 CORNER ?= tt
 
-.PHONY: all tables netlists benches test pytest signoff clean
+.PHONY: all tables netlists benches elements test pytest signoff clean
 
 all: netlists benches
 
@@ -23,6 +25,14 @@ benches:
 	for bench in $(BENCHES); do cat build/signoff/bioamp.sim.$$bench/spec/table.md 2>/dev/null; done; \
 	exit $$status
 
+# element benches that no row reads, at every corner
+elements:
+	@mkdir -p build; status=0; for bench in $(ELEMENTS); do for corner in $(CORNERS); do \
+	  signoff sim signoff/bioamp.toml $$bench --corner $$corner > build/element.log 2>&1 || status=1; \
+	  grep "^$$bench " build/element.log; \
+	done; done; \
+	exit $$status
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -33,7 +43,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: netlists pytest signoff
+test: netlists pytest elements signoff
 
 clean:
 	rm -rf build

@@ -24,6 +24,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 tran 0.5u 320u
-wrdata enable.txt v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.xloops.vcm) v(vdd)
+wrdata enable.txt v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.xloops.vcm) v(xdut.xloops.rst) v(vdd)
 .endc
 .end

@@ -20,6 +20,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 tran 1u 2.6m uic
-wrdata ramp.txt v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.xloops.vcm) v(vdd)
+wrdata ramp.txt v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.xloops.vcm) v(xdut.xloops.rst) v(vdd)
 .endc
 .end

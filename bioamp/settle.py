@@ -20,7 +20,7 @@ class Condition:
         self.describe = describe
 
 
-def _conditions(outp, outn, gp, gn, vcm, vdd, cm_tolerance, diff_tolerance,
+def _conditions(outp, outn, gp, gn, vcm, vdd, rst, cm_tolerance, diff_tolerance,
                 summing_tolerance, range_margin):
     mode = (outp + outn) / 2 - vdd / 2
     difference = outp - outn
@@ -46,12 +46,18 @@ def _conditions(outp, outn, gp, gn, vcm, vdd, cm_tolerance, diff_tolerance,
             f"{name} range", np.minimum(output - low, high - output),
             lambda i, output=output, high=high: f"at {output[i]:.4f} V, range "
                                                 f"{low:g} V to {high[i]:.4f} V"))
+
+    # While rst is high the summing nodes and outputs are held, not settled
+    if rst is not None:
+        conditions.append(Condition(
+            "reset released", vdd / 2 - rst,
+            lambda i: f"rst at {rst[i]:.4f} V, must be below VDD/2 ({vdd[i] / 2:.4f} V)"))
     return conditions
 
 
 def settle_time(time, outp, outn, gp, gn, vcm, vdd, t0, cm_tolerance=10e-3,
                 diff_tolerance=20e-3, summing_tolerance=30e-3, range_margin=0.25,
-                hold=50e-6):
+                hold=50e-6, rst=None):
     """Seconds from t0 until every condition holds for good, or MeasurementError.
 
     The instant is the latest zero crossing of the margins that were still
@@ -60,6 +66,10 @@ def settle_time(time, outp, outn, gp, gn, vcm, vdd, t0, cm_tolerance=10e-3,
     """
     time = np.asarray(time, dtype=float)
     arrays = [np.asarray(values, dtype=float) for values in (outp, outn, gp, gn, vcm, vdd)]
+    if rst is not None:
+        rst = np.asarray(rst, dtype=float)
+        if len(rst) != len(time):
+            raise MeasurementError("columns differ in length")
     if any(len(values) != len(time) for values in arrays):
         raise MeasurementError("columns differ in length")
     if not time[0] <= t0 < time[-1]:
@@ -67,7 +77,8 @@ def settle_time(time, outp, outn, gp, gn, vcm, vdd, t0, cm_tolerance=10e-3,
             f"t0 = {t0 * 1e6:.6g} us lies outside the record "
             f"({time[0] * 1e6:.6g} us to {time[-1] * 1e6:.6g} us)")
 
-    conditions = _conditions(*arrays, cm_tolerance, diff_tolerance, summing_tolerance, range_margin)
+    conditions = _conditions(*arrays, rst, cm_tolerance, diff_tolerance, summing_tolerance,
+                             range_margin)
     margins = np.array([condition.margin for condition in conditions])
     after = time >= t0
     bad = np.flatnonzero(after & np.any(margins < 0, axis=0))
@@ -134,6 +145,8 @@ def main(argv=None):
     options.add_argument("--gn", default="v(xdut.gn)")
     options.add_argument("--vcm", default="v(xdut.vcm)")
     options.add_argument("--vdd", default="v(vdd)")
+    options.add_argument("--rst", metavar="COLUMN",
+                         help="reset line, which must also be below VDD/2 for the time to end")
     arguments = options.parse_args(argv)
 
     def body():
@@ -150,7 +163,8 @@ def main(argv=None):
             vdd, t0, cm_tolerance=arguments.cm_tolerance,
             diff_tolerance=arguments.diff_tolerance,
             summing_tolerance=arguments.summing_tolerance,
-            range_margin=arguments.range_margin, hold=arguments.hold)
+            range_margin=arguments.range_margin, hold=arguments.hold,
+            rst=table.real(arguments.rst) if arguments.rst else None)
         return {"settle_us": seconds * 1e6}
 
     return run(PROGRAM, body)

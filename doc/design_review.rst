@@ -14,7 +14,7 @@ The plan was read by reviewers who saw only the requirements and the plan, and w
    * - 1. A plain gate-sensing pair in the CMFB needs about 0.25 V of overdrive for a 0.25 V swing, so at ss, 1.7 V, 0 C its common source reaches a rail and the common-mode loop opens over most of each cycle.
      - serious
      - The CMFB senses the outputs linearly over 0.25 V each way and keeps its own devices inside the slow-corner stack.
-     - ``loop_cm`` at every corner, also with the outputs held 0.25 V apart, and ``cm_ripple_mv`` from ``tran``
+     - ``loop_cm`` at every corner, also with the outputs 0.25 V apart after a 5 mV electrode step (``apart_v``), and ``cm_ripple_mv`` from ``tran``
    * - 2. At ff, 70 C the pseudo-resistor conducts 100 to 300 times more than at tt. Sized for 1 Hz at tt it gives a high-pass corner of 100 Hz or more, a third-harmonic current far over budget, several uVrms of its own noise and gain droop at 1 kHz.
      - serious
      - The pseudo-resistor is sized at ff_hot for a high-pass corner of at most 4 Hz, a third-harmonic current of at most 0.3 pA at 0.25 V and at most 1 uVrms of noise. Odd symmetry removes its even harmonics and its drift only.
@@ -25,24 +25,24 @@ The plan was read by reviewers who saw only the requirements and the plan, and w
      - ``ramp`` and ``enable`` with the electrodes at 0, VDD/2 and VDD
    * - 4. A settle figure that looks only at the output common mode against the internal vcm passes outputs latched at opposite rails, a wrong vcm, stranded summing nodes and a disabled state held by gmin.
      - serious
-     - The settle time ends only when the output common mode is within 10 mV of the bench's VDD/2, the differential output within 20 mV, both summing nodes within 30 mV of vcm and both outputs in range, all at once and to the end of the record.
+     - The settle time ends only when the output common mode is within 10 mV of the bench's VDD/2, the differential output within 20 mV, both summing nodes within 30 mV of vcm, both outputs in range and rst below VDD/2, all at once and to the end of the record.
      - ``ramp`` and ``enable`` through ``bioamp.settle``
    * - 5. A transient of a few ms sees almost none of the summing-node drift, while the forward and reverse threshold mismatch of the pseudo-resistor moves the input common mode by 11 to 33 mV at 3 sigma.
      - serious
-     - The drift is found quasi-statically, as the DC offset at which the pseudo-resistor's cycle-averaged current under a 0.25 V, 1 kHz sine is zero, and is taken out of the tail margin.
+     - The drift is found quasi-statically, as the DC offset at which the pseudo-resistor's and open switch's current, averaged over a 0.25 V sine swept at DC, is zero, and its size is taken out of the tail margin. The stack's inner nodes sit at their DC levels at each point of the sweep, while at 1 kHz the MIM pairs hold them at the capacitive division, which the sweep does not model.
      - ``headroom`` over 30 mismatch samples at ss_cold
    * - 6. At ss_cold a pseudo-resistor conducts about 1e-16 S, under the simulator's default gmin, and the default abstol leaves the summing-node operating point unresolved.
      - serious
      - Benches with a summing node set gmin and abstol to 1e-18. Pseudo-resistor wells tie to its own nodes. One recorded run shows the figures do not move when both are cut tenfold.
-     - every bench with a summing node, and the record in ``doc/notes``
+     - every bench with a summing node, and ``doc/notes/gmin-abstol-tenfold.md`` (ac at tt and ss_cold)
    * - 7. With a short input pair the lvt device's output resistance limits A0 to 76 to 79 dB, which costs 0.1 to 0.2 dB of gain and most of the distortion suppression.
      - serious
      - The input pair uses L of at least 1 um. The budget asks for A0 times beta of at least 500 at ss_cold at the swing peaks.
      - ``ota_open`` prints ``a0_db`` and ``a0_peak_db`` at every corner
    * - 8. The kit's FETs use tnoimod 1, and ngspice can under-report the thermal noise of a device at zero VDS in deep weak inversion, so the noise bench would miss the pseudo-resistor's term.
      - serious
-     - A one-element bench compares the pseudo-resistor's .noise current with 4kT times its conductance at every corner.
-     - ``pseudores`` prints ``noise_ratio``
+     - A one-element bench compares the pseudo-resistor's .noise current with 4kT times its conductance at every corner. The noise bench adds 4kT Re(Y) of each summing node's pseudo-resistor and open switch, taken from replicas and referred through Cin, to what ngspice reports.
+     - ``pseudores`` prints ``noise_ratio``, ``noise`` prints ``vn_added_uvrms``
    * - 9. Strong-inversion NMOS flicker at the input depends on L alone, and the sink term needs L beyond the model bins.
      - minor
      - Each sink is two devices in series inside the bins, and the budget gives the sinks 2.5 uVrms.

@@ -166,3 +166,38 @@ def test_cli_needs_a_start(wrdata):
     path = wrdata(columns_for_file(record()), name="settle.txt")
     with pytest.raises(SystemExit):
         main(["--dir", str(path.parent)])
+
+
+def reset_line(time, release, vdd=1.8, edge=2e-6):
+    """rst high until release, falling linearly over edge."""
+    return vdd * np.clip((release + edge / 2 - time) / edge, 0, 1)
+
+
+@pytest.mark.parametrize("release", [150e-6, 400e-6])
+def test_reset_held_keeps_the_clock_running(release):
+    columns = record(summing_tau=20e-6)
+    rst = reset_line(columns["time"], release)
+    assert measure(columns) == pytest.approx(20e-6 * LN10, abs=0.2e-6)
+    assert measure(columns, rst=rst) == pytest.approx(release - T0, abs=0.1e-6)
+
+
+@pytest.mark.parametrize("release, summing_tau", [(150e-6, 60e-6), (250e-6, 20e-6)])
+def test_later_of_reset_and_settling_in_both_orders(release, summing_tau):
+    columns = record(summing_tau=summing_tau)
+    rst = reset_line(columns["time"], release)
+    expected = max(release - T0, summing_tau * LN10)
+    assert measure(columns, rst=rst) == pytest.approx(expected, abs=0.2e-6)
+
+
+def test_reset_never_released_fails():
+    columns = record()
+    with pytest.raises(MeasurementError, match="reset released"):
+        measure(columns, rst=np.full_like(columns["time"], 1.8))
+
+
+def test_cli_with_reset_column(wrdata, capsys):
+    columns = columns_for_file(record(summing_tau=20e-6))
+    columns["v(xdut.rst)"] = reset_line(columns["time"], 300e-6)
+    path = wrdata(columns, name="settle.txt")
+    assert main(["--dir", str(path.parent), "--t0", str(T0), "--rst", "v(xdut.rst)"]) == 0
+    assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(200, abs=0.1)
