@@ -1,6 +1,6 @@
 * Electrodes, reference current and converter load shared by the benches
 
-* electrode and lead model, one per input
+* electrode and its wire, one per input
 .subckt electrodes sp sn inp inn
 rep sp inp 10k noisy=0
 cep inp 0 10p
