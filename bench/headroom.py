@@ -2,9 +2,7 @@
 """Input-tail headroom of the amplifier, with the pseudo-resistor's drift."""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,43 +13,10 @@ sys.path.insert(0, str(ROOT))
 
 from bioamp.waveform import read_wrdata  # noqa: E402
 from bioamp import MeasurementError  # noqa: E402
+from commandbench import BenchError, setup, simulate  # noqa: E402
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 SWING = 0.25
 TAIL = "@m.xdut.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[id]"
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this through signoff")
-    return value
-
-
-def simulate(folder, name, text, errors_allowed=False):
-    """Run one deck in the bench folder and return its output."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if not errors_allowed and (run.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE)):
-        raise BenchError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
-    return log
-
-
-def value(log, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
-    if not found:
-        raise BenchError(f"{name} missing from the simulation output")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise BenchError(f"{name} is not a number: {found[-1]!r}") from None
 
 
 def drift_deck(header, netlist, offset):
@@ -236,10 +201,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        folder, header, netlist = setup()
         limit, operating, lost = tail_limit(folder, header, netlist)
         print(f"input_cm_v = {operating:.4f}")
         print(f"tail_points_lost = {lost}")

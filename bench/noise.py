@@ -7,9 +7,7 @@ frequency grid, and hands the result to bioamp.noise, which adds 2 x 4kT Re(Y) /
 """
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,21 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bioamp import MeasurementError  # noqa: E402
+from commandbench import BenchError, setup, simulate  # noqa: E402
 from bioamp import noise  # noqa: E402
 from bioamp.waveform import read_wrdata  # noqa: E402
-
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this through signoff")
-    return value
 
 
 def deck_text(source, header, netlist):
@@ -42,17 +28,6 @@ def deck_text(source, header, netlist):
     if not lines:
         raise BenchError(f"{source} is empty")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
-
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        raise BenchError(f"ngspice failed on {name}, see {folder / (name + '.log')}")
-    return log
 
 
 def log_interpolate(target, grid, values):
@@ -72,10 +47,7 @@ def ngspice_figure(log, name):
 def main():
     argparse.ArgumentParser(description=__doc__).parse_args()
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        folder, header, netlist = setup()
         amplifier = simulate(folder, "noise", deck_text(ROOT / "bench" / "noise.sp", header, netlist))
         simulate(folder, "replica", deck_text(ROOT / "bench" / "noise_replica.sp", header, netlist))
         spectrum = read_wrdata(folder / "noise.txt")
