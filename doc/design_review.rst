@@ -38,7 +38,7 @@ The plan was read by reviewers who saw only the requirements and the plan, and w
    * - 7. With a short input pair the lvt device's output resistance limits A0 to 76 to 79 dB, which costs 0.1 to 0.2 dB of gain and most of the distortion suppression.
      - serious
      - The input pair uses L of at least 1 um. The budget asks for A0 times beta of at least 500 at ss_cold at the swing peaks.
-     - ``ota_open`` prints ``a0_db`` and ``a0_peak_db`` at every corner. On the schematic, `make elements` gives 90.2 dB at the swing peaks at ss_cold, so A0 times beta is about 275, under the budget's 500. The gain (39.93 dB) and THD (-90.7 dBc) rows of `signoff run signoff/bioamp.toml` still hold there with margin, so the budget stays open for the corner closure.
+     - ``ota_open`` prints ``a0_db`` and ``a0_peak_db`` at every corner. On the schematic, ``make elements`` gives 90.2 dB at the swing peaks at ss_cold, so A0 times beta is about 275, under the budget's 500. The gain (39.93 dB) and THD (-90.7 dBc) rows of ``signoff run signoff/bioamp.toml`` still hold there with margin, so the budget stays open for the corner closure.
    * - 8. The kit's FETs use tnoimod 1, and ngspice can under-report the thermal noise of a device at zero VDS in deep weak inversion, so the noise bench would miss the pseudo-resistor's term.
      - serious
      - A one-element bench compares the pseudo-resistor's .noise current with 4kT times its conductance at every corner. The noise bench adds 4kT Re(Y) of each summing node's pseudo-resistor and open switch, taken from replicas and referred through Cin, to what ngspice reports.
