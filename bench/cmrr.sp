@@ -18,8 +18,7 @@ xload outp outn load
 .control
 * Operating point: Newton, then gmin stepping, then source stepping; where all three fail
 * (ss_cold, whose pseudo-resistors conduct about 1e-16 S) 500 us of start-up transient, reset
-* included. That transient leaves the pseudo-resistors' inner nodes unsettled, so f_low_hz and
-* the pseudo-resistor noise read low at ss_cold; the log says which method served.
+* included, which leaves the pseudo-resistors' inner nodes unsettled. The log says which served.
 optran 1 1 1 0.5u 500u 0
 ac lin 1 50 50
 let differential = mag(v(outp) - v(outn))

@@ -19,8 +19,9 @@ xdut inp inn outp outn iref en vdd 0 bioamp
 xload outp outn load
 
 .control
-* The teraohm summing nodes defeat Newton's method at ss_cold, so the operating
-* point comes from 500 us of start-up transient, reset included.
+* The operating point comes from 500 us of start-up transient, reset included, at every corner.
+* It leaves the pseudo-resistors' inner nodes unsettled, which matters little here because
+* their noise term comes from bench/noise_replica.sp.
 optran 0 0 0 0.5u 500u 0
 noise v(outp, outn) vsp dec 20 10 10k
 setplot noise2

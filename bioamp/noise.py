@@ -80,6 +80,8 @@ def _segment(f1, f2, s1, s2):
 def thermal_current_psd(conductance, temperature_c):
     """4kTg of a conductance (a number or one per frequency), A^2/Hz."""
     conductance = np.asarray(conductance, dtype=float)
+    if not np.all(np.isfinite(conductance)):
+        raise MeasurementError("a conductance is not finite")
     if np.any(conductance < 0):
         raise MeasurementError(f"negative conductance {conductance.min():g} S")
     result = 4 * BOLTZMANN * (temperature_c + 273.15) * conductance
@@ -89,6 +91,8 @@ def thermal_current_psd(conductance, temperature_c):
 def referred_current_psd(frequency, current_psd, capacitance):
     """Input-referred V^2/Hz of a current noise at a node reached through a capacitance."""
     capacitance = np.asarray(capacitance, dtype=float)
+    if not np.all(np.isfinite(capacitance)):
+        raise MeasurementError("a capacitance is not finite")
     if np.any(capacitance <= 0):
         raise MeasurementError(f"capacitance must be positive, got {capacitance.min():g} F")
     frequency = np.asarray(frequency, dtype=float)
@@ -165,9 +169,6 @@ def main(argv=None):
 
         if arguments.conductance_column:
             siemens = table.real(arguments.conductance_column)
-            if np.any(siemens < 0) or not np.all(np.isfinite(siemens)):
-                raise MeasurementError(f"column {arguments.conductance_column} holds a negative "
-                                       "or non-finite conductance")
         elif arguments.conductance_from:
             name_of_file, _, name = arguments.conductance_from.rpartition(":")
             if not name_of_file or not name:
@@ -189,9 +190,6 @@ def main(argv=None):
 
         if arguments.capacitance_column:
             farads = table.real(arguments.capacitance_column)
-            if np.any(farads <= 0) or not np.all(np.isfinite(farads)):
-                raise MeasurementError(f"column {arguments.capacitance_column} holds a capacitance "
-                                       "that is not positive")
         else:
             farads = arguments.capacitance
         current = arguments.sources * thermal_current_psd(siemens, temperature)

@@ -68,9 +68,7 @@ def settle_time(time, outp, outn, gp, gn, vcm, vdd, t0, cm_tolerance=10e-3,
     arrays = [np.asarray(values, dtype=float) for values in (outp, outn, gp, gn, vcm, vdd)]
     if rst is not None:
         rst = np.asarray(rst, dtype=float)
-        if len(rst) != len(time):
-            raise MeasurementError("columns differ in length")
-    if any(len(values) != len(time) for values in arrays):
+    if any(len(values) != len(time) for values in arrays + ([rst] if rst is not None else [])):
         raise MeasurementError("columns differ in length")
     if not time[0] <= t0 < time[-1]:
         raise MeasurementError(

@@ -208,3 +208,10 @@ def test_cli_capacitance_without_conductance_is_refused(wrdata):
     with pytest.raises(SystemExit) as stop:
         main(["--dir", str(path.parent), "--capacitance", "20e-12"])
     assert stop.value.code == 2
+
+
+def test_cli_bad_capacitance_column_fails(wrdata, capsys):
+    path = admittance_file(wrdata, lambda f: np.full(len(f), 1e-15), -20e-12)
+    assert main(["--dir", str(path.parent), "--conductance-column", "g_sum",
+                 "--capacitance-column", "c_in", "--sources", "2", "--temperature", "27"]) == 1
+    assert capsys.readouterr().out == ""

@@ -201,3 +201,9 @@ def test_cli_with_reset_column(wrdata, capsys):
     path = wrdata(columns, name="settle.txt")
     assert main(["--dir", str(path.parent), "--t0", str(T0), "--rst", "v(xdut.rst)"]) == 0
     assert float(capsys.readouterr().out.split(" = ")[1]) == pytest.approx(200, abs=0.1)
+
+
+def test_reset_column_of_another_length_fails():
+    columns = record()
+    with pytest.raises(MeasurementError, match="differ in length"):
+        measure(columns, rst=np.zeros(len(columns["time"]) - 1))

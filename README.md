@@ -1,6 +1,6 @@
 # Biopotential amplifier for SKY130
 
-This IP is the analog front end of a wearable cardiac and muscle-monitoring chip. It is an AC-coupled, capacitive-feedback amplifier with a fully differential output, 40 dB of gain and at most 6 uVrms of input noise, and it drives the chip's SAR converter from one 1.7 V to 1.9 V supply between 0 C and 70 C, with no trim. The input capacitors block the electrodes' DC offset, the capacitor ratio sets the gain, and PMOS pseudo-resistors across the feedback capacitors give the DC path and a high-pass corner well below 1 Hz. The OTA is a fully differential, current-scaled folded cascode: each cascode branch carries about a tenth of an input device's current, so nearly all of the current goes into the weak-inversion PMOS input pair, which dominates the noise, while the long NMOS sinks keep the output resistance and the open-loop gain high (93 dB at tt).
+This IP is the analog front end of a wearable cardiac and muscle-monitoring chip. It is an AC-coupled, capacitive-feedback amplifier with a fully differential output, 40 dB of gain and at most 6 uVrms of input noise, and it drives the chip's SAR converter from one 1.7 V to 1.9 V supply between 0 C and 70 C, with no trim. The input capacitors block the electrodes' DC offset, the capacitor ratio sets the gain, and PMOS pseudo-resistors across the feedback capacitors give the DC path and a high-pass corner well below 1 Hz. The OTA is a fully differential, current-scaled folded cascode: each cascode branch carries about a tenth of an input device's current, so nearly all of the current goes into the weak-inversion PMOS input pair, which dominates the noise, while the long NMOS sinks keep the output resistance and the open-loop gain high (93.2 dB at tt on the schematic, from the ota_open bench of `make elements`).
 
 ```
             Cfb, pseudo-resistor, reset switch
@@ -52,7 +52,7 @@ Every figure below comes from the schematic (hand-written SPICE with estimated w
 | Model THD against transistors (dB) | at most 3 | not built | | | model |
 | Dynamic range on the model (dB), stretch | at least 66 | not built | | | model |
 
-The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch at each summing node, referred through Cin, to what ngspice reports, because ngspice's BSIM4 gives those devices far less noise than that at zero bias. At ss_cold Newton's method finds no operating point for the pseudo-resistors, so the small-signal benches there start from 500 us of start-up transient, which leaves the stacks' inner nodes unsettled. The gain, bandwidth, phase margins and noise hardly depend on them, but the high-pass corner does, so it is printed at every corner and judged at tt only, as the specification sets it.
+The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch at each summing node, referred through Cin, to what ngspice reports, because ngspice's BSIM4 gives those devices far less noise than that at zero bias. At ss_cold Newton's method finds no operating point for the pseudo-resistors, so the small-signal benches there start from 500 us of start-up transient, which leaves the stacks' inner nodes unsettled. The noise bench's amplifier deck starts that way at every corner, and its pseudo-resistor term comes from a separate replica deck. The gain, bandwidth, phase margins and noise hardly depend on them, but the high-pass corner does, so it is printed at every corner and judged at tt only, as the specification sets it.
 
 ## Sign-off
 

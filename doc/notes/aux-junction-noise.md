@@ -5,3 +5,5 @@ The open reset switch has a conductance of 2.2 pS from the summing node to vcm a
 Cause: ngspice's BSIM4 gives little or no noise for a junction or a channel at zero bias in deep weak inversion.
 
 Fix: none in the blocks. The noise at the summing node must be taken as 4kT times the simulated conductances, which at ff_hot are 1.87 pS for the pseudo-resistor and 2.2 pS for the open switch on each side.
+
+Figures from the schematic: the pseudores element bench (`signoff sim signoff/bioamp.toml pseudores --corner C`) and .noise and AC runs of the reset switch alone at ff_hot made while it was designed, which were not kept.

@@ -5,3 +5,5 @@ With sky130_fd_pr__model__parasitic__diode_pw2dn on the isolated p-well of the r
 Cause: the diode model misbehaves in ngspice here. pd2nw and ps2dn, checked the same way, do not.
 
 Fix: the switch leaves out the p-well and deep n-well junctions. They would only load the middle node (held by vcm) and the supply.
+
+Figures from the schematic: the enable bench (`signoff sim signoff/bioamp.toml enable`) and a one-diode deck that was not kept.

@@ -5,3 +5,5 @@ The first charge-current stack used nfet_01v8 at W 0.42 and L 20. With it the ti
 Cause: narrow devices do not track the wide fingers of the bias unit across corners, and the model fails to converge at W 0.42, L 20 in the cold slow corner.
 
 Fix: the stack is one finger of the bias unit (W 4, L 2 x 20, 0.5 uA), and a 20:1 PMOS mirror of identical W 1 fingers gives 25 nA to each output. The timer now runs 55 to 73 us after vbn rises in the enable bench at tt, ss_cold and ff_hot.
+
+Figures from the schematic, by the enable bench (`signoff sim signoff/bioamp.toml enable --corner C`) and operating points of the reset block alone.

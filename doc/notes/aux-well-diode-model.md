@@ -5,3 +5,5 @@ The first stack used sky130_fd_pr__model__parasitic__diode_ps2dn on every well, 
 Cause: ps2dn describes a deep n-well, whose sidewall leakage is 160 times that of a plain n-well. The combined models carry the plain n-well junction data (the same js, jsw and cjsw as the legacy ps2nw model) under sky130_fd_pr__model__parasitic__diode_pd2nw.
 
 Fix: every well diode in the pseudo-resistor and the reset switch uses diode_pd2nw, with the area and perimeter of the drawn well. At ff_hot one 3 um² well then leaks about 17 fA.
+
+Figures from the schematic, by the pseudores element bench at ff_hot and runs made while the block was designed.

@@ -7,3 +7,5 @@ The cause is the averager inside the CMFB. With the outputs apart, each teraohm 
 The bench now sets a nodeset at the upper swing and measures only that polarity, which converges at tt, ss_cold and ff_hot. It prints swing_v, so a state that is not 0.5 V apart can be seen. Without mismatch the other polarity gives the same gain by symmetry.
 
 With gmin and abstol cut to 1e-19, the tt and ff_hot figures do not move (a0_db 93.167 and 91.438, a0_peak_db 92.314 and 92.26), while ss_cold fails to converge. A failed swing now voids the run rather than printing a gain.
+
+Figures from the schematic, by the ota_open bench and copies of it with other options, run while the block was designed.
