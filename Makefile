@@ -6,8 +6,14 @@ BENCHES := ac tran noise cmrr idd loop_dm loop_cm ramp enable headroom pseudores
 ELEMENTS := pseudores ota_open
 CORNERS := tt ss_cold ff_hot
 CORNER ?= tt
+# crossings of the specification's ranges: a locked corner with another supply or temperature,
+# or a corner of bench/crossings.toml with the passives at the opposite extreme
+CROSSINGS := ss_cold:temp=70 ff_hot:vdd=1.7 ff_hot:temp=0 ss_rclow: ff_rchigh:
+CROSSING_BENCHES := ota_open pseudores loop_cm enable tran
+# electrode common-mode steps after the reset, V
+STEPS := -0.6,-0.5,-0.4,-0.3,-0.2,-0.1,0.1,0.2,0.25,0.3,0.35,0.4,0.5
 
-.PHONY: all tables netlists benches elements test pytest signoff clean
+.PHONY: all tables netlists benches elements crossings steps test pytest signoff clean
 
 all: netlists benches
 
@@ -31,6 +37,29 @@ elements:
 	  signoff sim signoff/bioamp.toml $$bench --corner $$corner > build/element.log 2>&1 || status=1; \
 	  grep "^$$bench " build/element.log; \
 	done; done; \
+	exit $$status
+
+# each block's shortest bench once at every crossing, failures included, into build/crossings
+crossings:
+	@mkdir -p build/crossings; : > build/crossings/summary.txt; status=0; \
+	for case in $(CROSSINGS); do corner=$${case%%:*}; at=$${case#*:}; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner $${at:+--at $$at} \
+	      --out build/crossings/$$bench > build/crossings/run.log 2>&1 || status=1; \
+	    echo "== $$corner $$at $$bench" >> build/crossings/summary.txt; \
+	    grep -E "^$$bench |^row |failed|error" build/crossings/run.log >> build/crossings/summary.txt; \
+	  done; \
+	done; \
+	cat build/crossings/summary.txt; \
+	exit $$status
+
+# gain and THD at 1 kHz after an electrode common-mode step, at every corner, into build/steps
+steps:
+	@mkdir -p build/steps; status=0; for corner in $(CORNERS); do \
+	  signoff sim signoff/bioamp.toml cmstep --corner $$corner --at estep=$(STEPS) \
+	    --out build/steps/$$corner > build/steps/$$corner.log 2>&1 || status=1; \
+	  grep -E "^cmstep |failed|error" build/steps/$$corner.log; \
+	done; \
 	exit $$status
 
 pytest:

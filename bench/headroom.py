@@ -16,7 +16,11 @@ from bioamp import MeasurementError  # noqa: E402
 from commandbench import BenchError, setup, simulate  # noqa: E402
 
 SWING = 0.25
-TAIL = "@m.xdut.xota.xtail.msky130_fd_pr__pfet_01v8_lvt[id]"
+# transient after each start-up, the least of it that a point needs, and the window at the
+# end of what ran over which currents are averaged
+RUN = 60e-6
+LEAST = 20e-6
+WINDOW = 10e-6
 
 
 def drift_deck(header, netlist, offset):
@@ -71,19 +75,27 @@ def cycle_average(folder, header, netlist, offset):
     return float(np.mean(np.interp(SWING * np.sin(phase), swept, current)))
 
 
-def tail_deck(header, netlist, shifts, time_step):
+def tail_deck(header, netlist, shifts, time_step, name, tail_off=False):
     # DC offsets at the OTA gates raise the input common mode. Each point is a fresh
     # start-up with its offsets in place, so the reset leaves the summing nodes at vcm and
     # the gates sit the offset above it. A DC sweep from point to point does not serve: at
     # ss_cold the summing nodes jump between solutions from one point to the next.
+    # The tail current is read from the OTA's own supply, since a drawn core has no device
+    # to probe. It is averaged over the last 10 us of a short transient after the start-up,
+    # because the last step of a transient operating point carries trapezoidal ringing of
+    # the capacitor currents, several uA here. That transient now and then stops with
+    # 'timestep too small', and what it wrote up to then still serves if it ran 20 us.
     steps = " ".join(f"{shift:.4f}" for shift in shifts)
-    return f"""headroom tail
+    tail_gate = "vtailoff vbtota vdd dc 0" if tail_off else "vtailon vbtota vbt dc 0"
+    return f"""headroom {name}
 .include {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'bioamp.spice'}
 .include {ROOT / 'bench' / 'fixture.spice'}
 .option gmin=1e-18 abstol=1e-18
 vdd vdd 0 {{vdd}}
+vota vdd vddota dc 0
+{tail_gate}
 ven enable 0 {{vdd}}
 ren enable en 1k
 vecm ecm 0 {{vdd/2}}
@@ -91,19 +103,20 @@ vsp sp ecm dc 0
 vsn sn ecm dc 0
 xelectrodes sp sn inp inn electrodes
 xreference iref reference
-xdut inp inn outp outn iref en vdd 0 sump sumn gatep gaten cmfb cmfb bioamp_loops
+xdut inp inn outp outn iref en vdd 0 sump sumn gatep gaten cmfb cmfb vddota vbt vbtota bioamp_loops
 xload outp outn load
 vshiftp gatep sump dc 0
 vshiftn gaten sumn dc 0
 .control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 optran 0 0 0 {time_step} 500u 0
 foreach shift {steps}
   alter vshiftp dc = $shift
   alter vshiftn dc = $shift
-  op
-  let tail = abs({TAIL})
-  let gate = (v(gatep) + v(gaten)) / 2
-  echo point $shift $&tail $&gate
+  tran {time_step} {RUN}
+  wrdata {name}_{{$shift}}.txt i(vota) v(gatep) v(gaten)
   destroy all
 end
 .endc
@@ -145,32 +158,41 @@ def find_drift(folder, header, netlist, step=0.005, reach=0.1, resolution=20e-6)
     return (low + high) / 2
 
 
-def tail_points(folder, header, netlist, shifts, time_step, name):
-    """{shift: (tail, gate)} for the points that worked, and the shifts that failed."""
-    log = simulate(folder, name, tail_deck(header, netlist, shifts, time_step), errors_allowed=True)
+def tail_points(folder, header, netlist, shifts, time_step, name, tail_off=False):
+    """{shift: (OTA supply current, gate)} for the points that worked, and the shifts that failed."""
+    simulate(folder, name, tail_deck(header, netlist, shifts, time_step, name, tail_off),
+             errors_allowed=True)
     good, failed = {}, []
-    for line in log.splitlines():
-        fields = line.split()
-        if fields[:1] != ["point"]:
+    for shift in shifts:
+        path = folder / f"{name}_{shift:.4f}.txt"
+        # a transient that stopped early leaves a short record or none
+        if not path.exists():
+            failed.append(shift)
             continue
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise BenchError(f"unreadable line in {name}.log: {line!r}") from None
-        if len(values) == 3 and all(np.isfinite(values)):
-            good[round(values[0], 6)] = (values[1], values[2])
-        elif len(values) == 2 and np.isnan(values[1]):
-            failed.append(values[0])
-        else:
-            raise BenchError(f"unreadable line in {name}.log: {line!r}")
-    if len(good) + len(failed) != len(shifts):
-        raise BenchError(f"{len(good) + len(failed)} of {len(shifts)} operating points came back in {name}.log")
+        table = read_wrdata(path, min_points=2)
+        time = table.real("time")
+        if time[-1] < LEAST:
+            failed.append(shift)
+            continue
+        inside = time >= time[-1] - WINDOW
+        if np.count_nonzero(inside) < 4:
+            raise BenchError(f"{path.name} has {np.count_nonzero(inside)} points in its window")
+
+        def mean(values):
+            return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+        gate = (table.real("v(gatep)") + table.real("v(gaten)")) / 2
+        good[round(shift, 6)] = (mean(table.real("i(vota)")), mean(gate))
     return good, failed
 
 
 def tail_limit(folder, header, netlist, step=0.01, top=0.15):
-    """Rise of the input common mode at which the tail current falls 1%, and the points lost.
+    """Rise of the input common mode at which the tail current falls 1%, the tail current, and
+    the points lost.
 
+    The tail current is the OTA's supply current less that with its tail gate at VDD, which
+    leaves the cascode branches alone on the supply. Their current is set by the PMOS sources
+    and does not depend on the input common mode.
     Now and then the start-up transient of one point stops with 'timestep too small'. Those
     points run once more with a finer step. A point that fails again is dropped, but the first
     point and the two that bracket the 1% crossing must be good and no more than two steps
@@ -182,7 +204,11 @@ def tail_limit(folder, header, netlist, step=0.01, top=0.15):
     if failed:
         again, failed = tail_points(folder, header, netlist, failed, "0.3u", "tail_again")
         good.update(again)
-    points = [(shift, *good[shift]) for shift in shifts if shift in good]
+    branches, lost = tail_points(folder, header, netlist, [0.0], "0.5u", "branches", tail_off=True)
+    if lost:
+        raise BenchError("no operating point with the tail off")
+    branches = branches[0.0][0]
+    points = [(shift, good[shift][0] - branches, good[shift][1]) for shift in shifts if shift in good]
     if not points or points[0][0] != 0 or points[0][1] <= 0:
         raise BenchError("no tail current at the operating point")
     reference = points[0][1]
@@ -193,7 +219,7 @@ def tail_limit(folder, header, netlist, step=0.01, top=0.15):
                 raise BenchError(f"the points between {shift_a:.3f} V and {shift_b:.3f} V failed, "
                                  "where the tail current falls through 1%")
             crossing = shift_a + (shift_b - shift_a) * (tail_a - threshold) / (tail_a - tail_b)
-            return crossing, points[0][2], len(failed)
+            return crossing, points[0][2], reference, len(failed)
     raise BenchError(f"the tail current stays within 1% up to a rise of {top} V; widen the sweep")
 
 
@@ -202,8 +228,9 @@ def main():
     parser.parse_args()
     try:
         folder, header, netlist = setup()
-        limit, operating, lost = tail_limit(folder, header, netlist)
+        limit, operating, tail, lost = tail_limit(folder, header, netlist)
         print(f"input_cm_v = {operating:.4f}")
+        print(f"tail_ua = {tail * 1e6:.4f}")
         print(f"tail_points_lost = {lost}")
         print(f"tail_limit_mv = {limit * 1e3:.2f}")
         sys.stdout.flush()

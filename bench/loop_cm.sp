@@ -21,7 +21,7 @@ csn sn ecm 1n
 
 xelectrodes sp sn inp inn electrodes
 xreference iref reference
-xdut inp inn outp outn iref en vdd 0 gp gn gp gn cmfbout cmfbin bioamp_loops
+xdut inp inn outp outn iref en vdd 0 gp gn gp gn cmfbout cmfbin vdd vbt vbt bioamp_loops
 xload outp outn load
 
 * Middlebrook probe on the sinks' control line

@@ -12,7 +12,7 @@ vsn sn ecm dc 0
 
 xelectrodes sp sn inp inn electrodes
 xreference iref reference
-xdut inp inn outp outn iref en vdd 0 sump sumn gatep gaten cmfb cmfb bioamp_loops
+xdut inp inn outp outn iref en vdd 0 sump sumn gatep gaten cmfb cmfb vdd vbt vbt bioamp_loops
 xload outp outn load
 
 * Middlebrook probe at the OTA gates, driven in antiphase

@@ -23,6 +23,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 tran 0.5u 5m 0 0.5u uic
-wrdata tran.txt v(outp) v(outn) v(inp) v(inn)
+wrdata tran.txt v(outp) v(outn) v(inp) v(inn) v(vdd) v(xdut.xloops.rst)
 .endc
 .end

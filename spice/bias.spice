@@ -14,13 +14,17 @@ xrefb refmid iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=1.16 as=2.32 
 xpassbn iref en vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch on a gate line, no DC current
 xoffbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down while disabled
 
-* tail bias, 1 uA
-xnbt1 vbt vbn nbt vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the reference stack
-xnbt2 nbt vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the reference stack
-xpbt tailrep vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one finger of the tail, gm/ID 10.9, table pfet_01v8_lvt L=4 VGS=0.6
+* tail bias, 4 uA
+* The tail and its sinks are mirrored from different lines, so any error between them is carried
+* by the CMFB pair and shows as output common-mode error. At 1 uA (two tail fingers) the tail
+* mirror alone moved the output common mode by up to 10 mV over 30 seeds at tt. Eight fingers at
+* 4 uA halve that term for 3 uA of supply current.
+xnbt1 vbt vbn nbt vss sky130_fd_pr__nfet_01v8 w=32 l=20 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ four copies of the reference stack
+xnbt2 nbt vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=20 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ lower half of the same stack
+xpbt tailrep vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9 $ eight fingers of the tail, so the tail is a 3:1 copy
 * The diode is closed through a copy of one input device at vcm, so the tail
 * reference sees the same drain voltage as the OTA tail at every corner.
-xpinrep vbt vcm tailrep tailrep sky130_fd_pr__pfet_01v8_lvt w=50 l=4 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9 $ input device at 1 uA for about its current density, table pfet_01v8_lvt L=4 VGS=0.46
+xpinrep vbt vcm tailrep tailrep sky130_fd_pr__pfet_01v8_lvt w=200 l=4 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ input device at 4 uA for about its current density, table pfet_01v8_lvt L=4 VGS=0.46
 xoffbt vbt en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up while disabled, high-VT for low leakage
 
 * PMOS source bias, 1 uA
@@ -44,8 +48,8 @@ xoffcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 
 * VDD/2 from two identical diode-connected PMOS, each in its own well
 xcmsw vcmtop enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, drop under 1 mV
-xcmtop vcm vcm vcmtop vcmtop sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion at VSG 0.9, about 0.5 uA, table pfet_01v8_lvt L=8 VGS=0.9
-xcmbot vcmbot vcmbot vcm vcm sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the top one
+xcmtop vcm vcm vcmtop vcmtop sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ strong inversion at VSG 0.9, about 0.6 uA; W/L as W 1 L 8, with the area for a vcm within 6 mV of VDD/2 over 30 seeds
+xcmbot vcmbot vcmbot vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same device as the top one
 xcmen vcmbot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, drop under 1 mV
 xcmdec vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF against kickback from the reset switches
 

@@ -1,20 +1,22 @@
 * Biopotential amplifier, top level
 
 .subckt bioamp inp inn outp outn iref en vdd vss
-xloops inp inn outp outn iref en vdd vss gp gn gp gn cmfb cmfb bioamp_loops
+xloops inp inn outp outn iref en vdd vss gp gn gp gn cmfb cmfb vdd vbt vbt bioamp_loops
 .ends bioamp
 
 * The amplifier with its two loops brought out, so benches can open them:
 * sump/sumn are the summing nodes, gatep/gaten the OTA gates, cmfbout the
 * CMFB output and cmfbin the sinks' control input. bioamp ties each pair.
-.subckt bioamp_loops inp inn outp outn iref en vdd vss sump sumn gatep gaten cmfbout cmfbin
+* vddota feeds the OTA alone, and vbt/vbtota are the tail bias line on either side of the
+* OTA's pin, so a bench can read the OTA's current with its tail on and off.
+.subckt bioamp_loops inp inn outp outn iref en vdd vss sump sumn gatep gaten cmfbout cmfbin vddota vbt vbtota
 
 * bias, reset timer
 xbias iref en vbt vbp vcp vcn vbn vcm vdd vss bias
 xreset en vbn rst rstb vdd vss reset
 
 * core
-xota gatep gaten outp outn cmfbin vbt vbp vcp vcn vbn vdd vss ota
+xota gatep gaten outp outn cmfbin vbtota vbp vcp vcn vbn vddota vss ota
 xcmfb outp outn vcm cmfbout vbp vbn vdd vss rst rstb cmfb
 
 * input and feedback capacitors

@@ -16,12 +16,15 @@ xleakn2 joinn midn1 midn1 midn1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218
 xleakn3 joinn midn2 midn2 midn2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xleakn4 avg midn2 midn2 midn2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* The averager is tied to both outputs while rst is high, because otherwise the
-* sense node can sit tens of mV off the output mean for seconds after power-up.
-* PMOS switches only, since an NMOS drain leaks to the substrate and the
-* teraohm path turns a femtoampere into millivolts.
+* The averager is tied to outp while rst is high, because otherwise the sense node can sit tens
+* of mV off the output mean for seconds after power-up. Tying it to both outputs would short
+* them together, so the reset would store the summing nodes without the OTA's offset, and the
+* output would then settle to that offset times 1 + Cin/Cfb (25 mV from 0.22 mV at tt).
+* The switch on outn is a dummy held off, for equal loading of the outputs.
+* PMOS only, since an NMOS drain leaks to the substrate and the teraohm path turns a
+* femtoampere into millivolts.
 xrstp outp rstb avg vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, little charge injection
-xrstn outn rstb avg vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+xrstn outn vdd avg vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, the same device held off
 
 * tail, 4 uA, eight OTA source units
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=8 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9 $ gm/ID 10.5 VDSAT 0.145, table pfet_01v8_lvt L=8 VGS=0.625

@@ -2,8 +2,8 @@
 
 .subckt ota gp gn outp outn cmfb vbt vbp vcp vcn vbn vdd vss
 
-* tail, 12 uA, twelve copies of the bias diode
-xtail tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ gm/ID 10.9 VDSAT 0.14, table pfet_01v8_lvt L=4 VGS=0.6, L 4 for a steady ratio to the sinks
+* tail, 12 uA, a 3:1 copy of the bias diode (24 fingers against its 8)
+xtail tail vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=8 nf=24 ad=55.68 as=60.32 pd=390.96 ps=423.54 $ W/L 48 for a low VDSAT, L 8 for the output resistance that sets how far the input common mode may rise (1% at 81 mV, ss_cold)
 
 * input pair, own well at the tail
 * gp drives the outn side, so raising gp raises outp

@@ -1,0 +1,27 @@
+Biopotential amplifier, 1 kHz response after an electrode common-mode step
+.include $ROOT/spice/bioamp.spice
+.include $ROOT/bench/fixture.spice
+.option gmin=1e-18 abstol=1e-18
+
+* estep is the step of both electrodes, in V, given by --at estep=...
+vdd vdd 0 pwl(0 0 20u {vdd})
+ren vdd en 1k
+vecm ecm 0 pwl(0 {vdd/2} 0.3m {vdd/2} 0.31m {vdd/2+estep})
+
+* 10 mVpp differential at 1 kHz, from 0.5 ms
+vsp sp ecm dc 0 sin(0 2.5m 1k 0.5m)
+vsn sn ecm dc 0 sin(0 -2.5m 1k 0.5m)
+
+xelectrodes sp sn inp inn electrodes
+xreference iref reference
+xdut inp inn outp outn iref en vdd 0 bioamp
+xload outp outn load
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+tran 0.5u 5m 0 0.5u uic
+wrdata cmstep.txt v(outp) v(outn) v(inp) v(inn)
+.endc
+.end
