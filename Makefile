@@ -7,7 +7,7 @@ ELEMENTS := pseudores ota_open
 CORNERS := tt ss_cold ff_hot
 CORNER ?= tt
 
-.PHONY: all tables netlists benches elements test pytest signoff clean
+.PHONY: all tables netlists layout layout-png benches elements test pytest signoff clean
 
 all: netlists benches
 
@@ -16,6 +16,15 @@ tables:
 
 netlists:
 	$(PYTHON) sizing/caparray.py --out spice
+
+# OTA and CMFB core cells, drawn by script
+layout:
+	$(PYTHON) layout/core.py --out build/gds
+
+# pictures for the documentation, committed with their generator
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py --gds build/gds --out doc
 
 # one corner, every bench, then the table that signoff leaves
 benches:
@@ -43,7 +52,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: netlists pytest elements signoff
+test: netlists layout pytest elements signoff
 
 clean:
 	rm -rf build

@@ -8,8 +8,11 @@ vdd vdd 0 {vdd}
 
 * Without a starting point the operating point with the outputs apart fails to
 * converge at ss_cold and falls back to an unsettled transient one. This guess
-* at the upper swing serves both operating points.
+* at the upper swing serves both operating points. The averager's inner nodes
+* need their own guess as well, because their teraohm paths leave Newton's method
+* no slope to follow at ss_cold.
 .nodeset v(outp)={vdd/2+0.25} v(outn)={vdd/2-0.25} v(gp)={vdd/2} v(gn)={vdd/2}
+.nodeset v(xcmfb.avg)={vdd/2} v(xcmfb.joinp)={vdd/2+0.125} v(xcmfb.joinn)={vdd/2-0.125}
 
 * reference current and enable
 iref 0 iref dc 1u
