@@ -29,7 +29,7 @@ xprn sumn outp vss pseudores
 xswp sump outn rst rstb vcm vdd vss resetswitch
 xswn sumn outp rst rstb vcm vdd vss resetswitch
 
-* estimated wiring until the core is drawn
+* estimated wiring between blocks that are not drawn
 * Summing-node wiring is kept short, because every fF across Cfb costs 0.045 dB of gain.
 cwsp sump vss 20f
 cwsn sumn vss 20f
@@ -37,7 +37,6 @@ cwfp sump outn 0.5f
 cwfn sumn outp 0.5f
 cwop outp vss 50f
 cwon outn vss 50f
-cwcm cmfbin vss 10f
 cwvcm vcm vss 50f
 
 .ends bioamp_loops

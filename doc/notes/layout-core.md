@@ -1,0 +1,45 @@
+# Layout of the OTA and CMFB core
+
+The core is two cells, `ota` and `cmfb`, drawn by layout/core.py into build/gds/ (`make layout`). The hand-written netlists spice/ota.spice and spice/cmfb.spice stay the schematics for LVS, and every bench of signoff/bioamp.toml now simulates both cells from their extracted layout with capacitance only.
+
+## Structure
+
+Each cell is a column of bands. A band holds one or more devices with their fingers vertical, a tap stripe under the diffusion, met2 buses under the tap for sources and drains, and met2 buses over the gate contacts for the gates. Every source/drain stripe carries li and met1 down to its own bus, and every run of gates with the same net has one poly-contact strap and one met1 stub up to its bus. The buses run out to a channel of met3 trunks on the right of the cell, one trunk per net, and each port is labelled on its trunk. Only vss taps the substrate. The well of each PMOS group is tied to its own net (vdd, tail, or the middle node of an averager leak pair).
+
+The lowest bus of every band is a static net (vss, vdd or tail), so no signal bus of one band runs beside a signal bus of the band below it. The fold and output buses are ordered as mirror images, so each fold node sees the same neighbours as its twin.
+
+| Device | Arrangement |
+|---|---|
+| xin1, xin2 | 4 rows of 16 fingers (W 10 um, L 4 um), units of two fingers sharing a drain, ABBAABBA over BAABBAAB, one shorted dummy at each row end, one n-well at tail with a metal tap ring |
+| xsinkn1/2, xsinkp1/2 | 6 rows of 6 fingers (W 4 um, L 20 um); each row interleaves the n and p series stacks, which share their vss stripes |
+| xctrln, xctrlp | one diffusion, drains outside, shared vss source in the middle |
+| xcasn1/2, xcasp1/2 | side by side, mirrored; the 16 um PMOS cascodes have taps on three sides |
+| xtail, xsrcn/p | one band in the vdd well; the two sources share their vdd stripe |
+| xsense, xref | AB over BA in units of two 20 um fingers, shorted dummies at the row ends, tail well with a metal tap ring |
+| xdump, xdiode | one diffusion, diode ties in li, shared vss source |
+| xrstp, xrstn | one diffusion sharing avg |
+| xleak1 to xleak8 | four back-to-back pairs, each in its own well tied to its middle node |
+| xavgp, xavgn | 16 x 16 um MIM side by side on one met3 bottplate (avg); top plates on met4 leave on opposite sides |
+
+| Cell | Area (um2) |
+|---|---|
+| ota | 32159 |
+| cmfb | 12110 |
+
+The areas are signoff's CELL.area_um2 figures from `signoff run signoff/core.toml`. The OTA is large mostly because of the sinks (36 fingers of 4 x 20 um) and the met3 channel.
+
+## Extracted parasitics
+
+From `signoff extract signoff/core.toml ota`: each fold node carries about 300 fF of wiring and 120 fF between the two folds, which puts the fold pole near 2.5 MHz, well above the differential loop's 11 kHz crossing. Each OTA gate carries about 180 fF, of which 51 fF is to the other gate. The coupling from a gate to the opposite fold node is 2.1 fF on both sides.
+
+## Design failures met
+
+**Tied dummy strap too close to the next gate strap.** The first draft tied every dummy gate to the nearest tail stripe, including the inner one, so the li strap of the dummy came 0.125 um from the strap of the first real unit (li.3 in both decks). A stripe is now tied to a gate strap only where no gate of another net sits beside it, which for the dummies is the outer stripe.
+
+**Tap ring corners.** The li of the vertical ring sides stopped short of the horizontal sides, leaving 0.08 to 0.125 um gaps (li.3 in Magic). The side li now reaches 0.3 um into the horizontal stripes.
+
+**Asymmetric couplings from the bus order.** In the first extraction foldp had 42 fF to vbn and foldn 5 fF, gn had 15 fF to foldn while gp had 8 fF to foldp, and outp had 7.5 fF to vbn and vbp where outn had 0.2 fF. The cause was the top gate bus of one band running beside the bottom source/drain bus of the next. With a static net as the lowest bus of every band and mirrored fold and output buses, the pairs match within 0.3 fF.
+
+**Open-loop operating point at ss_cold.** The ota_open bench voided its ss_cold run on the schematic as well as on the layout, because the operating point with the outputs 0.5 V apart fell back to a transient operating point that left the averager's teraohm nodes unsettled (swing 0.563 V). A nodeset on avg, joinp and joinn (VDD/2 and ±0.125 V) lets Newton's method converge, and the 0.5 V check still guards the result.
+
+**The bias generator in the core configuration.** Listed as a cell with `layout = ""`, it made signoff report the row as not measured ("bias has no layout yet"). signoff/core.toml therefore lists only the two drawn cells and brings in spice/bias.spice as a plain include.
