@@ -37,6 +37,7 @@ BUS_W = 0.4         # met2 bus
 BUS_PITCH = 0.9
 TRUNK_W = 0.6       # met3 trunk
 TRUNK_PITCH = 1.4
+CHANNEL_GAP = 8.5   # last device to first trunk
 
 
 def snap(value):
@@ -293,6 +294,10 @@ class Channel:
                 label(cell, MET3, net, xc, (low + high) / 2)
 
 
+def channel_start(bands):
+    return snap(max(dev.right for band in bands for dev in band.devices) + CHANNEL_GAP)
+
+
 def well(cell, devices, margin=0.3):
     """One n-well over the devices and their taps."""
     rect(cell, NWELL, min(d.left for d in devices) - margin, min(d.bottom for d in devices) - margin,
@@ -302,20 +307,21 @@ def well(cell, devices, margin=0.3):
 def ota():
     cell = gdstk.Cell("ota")
 
-    # device sizes: W and L per finger in um, as in spice/ota.spice
+    # device sizes as in spice/ota.spice: total W, L, fingers
     size = {
-        "xtail": dict(w=8.0, l=4.0, nf=12),     # w=96 l=4 nf=12
-        "xin": dict(w=10.0, l=4.0, nf=32),      # w=320 l=4 nf=32 each
-        "xsink": dict(w=4.0, l=20.0, nf=9),     # w=36 l=20 nf=9 each, four devices
-        "xctrl": dict(w=8.4, l=16.0, nf=1),
-        "xcasn": dict(w=4.0, l=8.0, nf=1),
-        "xcasp": dict(w=16.0, l=8.0, nf=1),
-        "xsrc": dict(w=7.0, l=8.0, nf=1),
+        "xtail": dict(w=96, l=4, nf=12),
+        "xin": dict(w=320, l=4, nf=32),         # xin1 and xin2
+        "xsink": dict(w=36, l=20, nf=9),        # xsinkn1/2 and xsinkp1/2
+        "xctrl": dict(w=8.4, l=16, nf=1),       # xctrln and xctrlp
+        "xcasn": dict(w=4, l=8, nf=1),
+        "xcasp": dict(w=16, l=8, nf=1),
+        "xsrc": dict(w=7, l=8, nf=1),
     }
+    for entry in size.values():
+        entry["w"] = entry["w"] / entry["nf"]
 
     order = ["gp", "gn", "tail", "foldn", "foldp", "sinkn", "sinkp", "vbn", "cmfb", "vcn",
              "outn", "outp", "srcn", "srcp", "vcp", "vbp", "vbt", "vdd", "vss"]
-    channel = Channel(132.0, order)
     bands = []
     y = 0.0
 
@@ -333,9 +339,9 @@ def ota():
     # controlled sinks and NMOS cascodes
     ctrl, casn = size["xctrl"], size["xcasn"]
     band = Band(y, ["foldn", "outn", "outp", "foldp", "vss"], ["cmfb", "vcn"], wide=ctrl["w"])
-    band.add(cell, 0.0, "n", ctrl["w"], ctrl["l"], ["foldn", "vss", "foldp"], ["cmfb", "cmfb"], "vss")
-    band.add(cell, 40.0, "n", casn["w"], casn["l"], ["foldn", "outn"], ["vcn"], "vss")
-    band.add(cell, 52.0, "n", casn["w"], casn["l"], ["outp", "foldp"], ["vcn"], "vss")
+    dev = band.add(cell, 0.0, "n", ctrl["w"], ctrl["l"], ["foldn", "vss", "foldp"], ["cmfb", "cmfb"], "vss")
+    dev = band.add(cell, dev.right + 6.5, "n", casn["w"], casn["l"], ["foldn", "outn"], ["vcn"], "vss")
+    band.add(cell, dev.right + 3.5, "n", casn["w"], casn["l"], ["outp", "foldp"], ["vcn"], "vss")
     bands.append(band)
     y = band.top + 2.0
 
@@ -376,21 +382,22 @@ def ota():
     tail, src = size["xtail"], size["xsrc"]
     band = Band(y, ["tail", "srcn", "srcp", "vdd"], ["vbt", "vbp"], wide=tail["w"])
     tail_nets = ["vdd" if k % 2 == 0 else "tail" for k in range(tail["nf"] + 1)]
-    band.add(cell, 0.0, "p", tail["w"], tail["l"], tail_nets, ["vbt"] * tail["nf"], "vdd", lvt=True)
-    band.add(cell, 60.0, "p", src["w"], src["l"], ["srcn", "vdd", "srcp"], ["vbp", "vbp"], "vdd", lvt=True)
+    dev = band.add(cell, 0.0, "p", tail["w"], tail["l"], tail_nets, ["vbt"] * tail["nf"], "vdd", lvt=True)
+    band.add(cell, dev.right + 5.5, "p", src["w"], src["l"], ["srcn", "vdd", "srcp"], ["vbp", "vbp"], "vdd", lvt=True)
     bands.append(band)
     y = band.top + 0.7
 
     # PMOS cascodes, tap on three sides because the fingers are 16 um wide
     casp = size["xcasp"]
     band = Band(y, ["srcn", "outn", "outp", "srcp", "vdd"], ["vcp"], wide=casp["w"], top_tap=True)
-    band.add(cell, 0.0, "p", casp["w"], casp["l"], ["outn", "srcn"], ["vcp"], "vdd", lvt=True, sides=True,
-             top_tap=True)
-    band.add(cell, 12.0, "p", casp["w"], casp["l"], ["srcp", "outp"], ["vcp"], "vdd", lvt=True, sides=True,
+    dev = band.add(cell, 0.0, "p", casp["w"], casp["l"], ["outn", "srcn"], ["vcp"], "vdd", lvt=True, sides=True,
+                   top_tap=True)
+    band.add(cell, dev.right + 2.1, "p", casp["w"], casp["l"], ["srcp", "outp"], ["vcp"], "vdd", lvt=True, sides=True,
              top_tap=True)
     bands.append(band)
     well(cell, bands[-2].devices + bands[-1].devices)
 
+    channel = Channel(channel_start(bands), order)
     for band in bands:
         band.route(cell, channel)
         channel.tie(cell, band)
@@ -401,19 +408,20 @@ def ota():
 def cmfb():
     cell = gdstk.Cell("cmfb")
 
-    # device sizes: W and L per finger in um, as in spice/cmfb.spice
+    # device sizes as in spice/cmfb.spice: total W, L, fingers
     size = {
-        "xtail": dict(w=7.0, l=8.0, nf=8),      # w=56 l=8 nf=8
-        "xsense": dict(w=20.0, l=2.0, nf=4),    # w=80 l=2 nf=4, xref the same
-        "xdiode": dict(w=8.0, l=16.0, nf=1),    # xdump the same
-        "xrst": dict(w=0.42, l=0.35, nf=1),
-        "xleak": dict(w=0.42, l=8.0, nf=1),
-        "xavg": dict(w=16.0, l=16.0),           # MIM, each
+        "xtail": dict(w=56, l=8, nf=8),
+        "xsense": dict(w=80, l=2, nf=4),        # xsense and xref
+        "xdiode": dict(w=8, l=16, nf=1),        # xdiode and xdump
+        "xrst": dict(w=0.42, l=0.35, nf=1),     # xrstp and xrstn
+        "xleak": dict(w=0.42, l=8, nf=1),       # xleakp1 to xleakn4
+        "xavg": dict(w=16, l=16, nf=1),         # MIM, xavgp and xavgn
     }
+    for entry in size.values():
+        entry["w"] = entry["w"] / entry["nf"]
 
     # avg keeps its bottom plate's met3 clear of the other trunks, hence the two empty places
     order = ["avg", "", "", "outp", "outn", "tail", "dump", "cmfb", "vcm", "vbp", "rstb", "vdd", "vss", "rst", "vbn"]
-    channel = Channel(80.0, order)
     bands = []
     y = 0.0
 
@@ -461,8 +469,8 @@ def cmfb():
     tail, reset = size["xtail"], size["xrst"]
     band = Band(y, ["outp", "avg", "outn", "tail", "vdd"], ["vbp", "rstb"], wide=tail["w"])
     tail_nets = ["vdd" if k % 2 == 0 else "tail" for k in range(tail["nf"] + 1)]
-    band.add(cell, 0.0, "p", tail["w"], tail["l"], tail_nets, ["vbp"] * tail["nf"], "vdd", lvt=True)
-    band.add(cell, 72.0, "p", reset["w"], reset["l"], ["outp", "avg", "outn"], ["rstb", "rstb"], "vdd", lvt=True)
+    dev = band.add(cell, 0.0, "p", tail["w"], tail["l"], tail_nets, ["vbp"] * tail["nf"], "vdd", lvt=True)
+    band.add(cell, dev.right + 3.5, "p", reset["w"], reset["l"], ["outp", "avg", "outn"], ["rstb", "rstb"], "vdd", lvt=True)
     well(cell, band.devices)
     bands.append(band)
     y = band.top + 0.7
@@ -476,6 +484,8 @@ def cmfb():
         well(cell, [dev])
     bands.append(band)
     y = band.top + 4.0
+
+    channel = Channel(channel_start(bands), order)
 
     # averager capacitors side by side on one bottom plate (avg), top plates outp and outn on met4
     side = size["xavg"]["w"]

@@ -6,6 +6,8 @@ The core is two cells, `ota` and `cmfb`, drawn by layout/core.py into build/gds/
 
 Each cell is a column of bands. A band holds one or more devices with their fingers vertical, a tap stripe under the diffusion, met2 buses under the tap for sources and drains, and met2 buses over the gate contacts for the gates. Every source/drain stripe carries li and met1 down to its own bus, and every run of gates with the same net has one poly-contact strap and one met1 stub up to its bus. The buses run out to a channel of met3 trunks on the right of the cell, one trunk per net, and each port is labelled on its trunk. Only vss taps the substrate. The well of each PMOS group is tied to its own net (vdd, tail, or the middle node of an averager leak pair).
 
+The pictures doc/layout-ota.png and doc/layout-cmfb.png are generated from the GDS by `make layout-png` (layout/png.py, KLayout's Python module) and show wells, diffusion, poly, metals and MIM only.
+
 The lowest bus of every band is a static net (vss, vdd or tail), so no signal bus of one band runs beside a signal bus of the band below it. The fold and output buses are ordered as mirror images, so each fold node sees the same neighbours as its twin.
 
 | Device | Arrangement |
@@ -24,7 +26,7 @@ The lowest bus of every band is a static net (vss, vdd or tail), so no signal bu
 | Cell | Area (um2) |
 |---|---|
 | ota | 32159 |
-| cmfb | 12110 |
+| cmfb | 13510 |
 
 The areas are signoff's CELL.area_um2 figures from `signoff run signoff/core.toml`. The OTA is large mostly because of the sinks (36 fingers of 4 x 20 um) and the met3 channel.
 
