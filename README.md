@@ -56,7 +56,9 @@ The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the three corners and with mismatch, holds each figure to the specification's locked limits in signoff/bioamp.limits.toml and tries the planted faults in tests/faults/. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in signoff/pending are not built yet: the Verilog-A model and its two rows, the layout of the OTA and CMFB with its extraction, the layout fault, the second circuit fault, the datasheet and the runs at the crossing corners.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the three corners and with mismatch, holds each figure to the specification's locked limits in signoff/bioamp.limits.toml and tries the planted faults in tests/faults/. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in signoff/pending are not built yet: the Verilog-A model and its two rows, the second circuit fault, the datasheet and the runs at the crossing corners.
+
+The OTA and the CMFB are drawn by layout/core.py (`make layout`), and signoff/core.toml checks them: DRC in Magic and KLayout, LVS in netgen, capacitance extraction, the open-loop gain of the extracted OTA and a planted layout fault. Every bench of signoff/bioamp.toml simulates these two cells from their extracted layout. doc/notes/layout-core.md describes the layout and gives the figures measured on it.
 
 ## Using it
 
@@ -64,7 +66,7 @@ The tools are ngspice, `signoff`, GNU make and Python 3 with the packages in req
 
 ```
 bash .ci/run      # installs the Python packages, then runs make test
-make test         # pytest, element benches at every corner, signoff run, the pending list
+make test         # layout, pytest, element benches at every corner, signoff run, the pending list
 ```
 
 While designing, `make` runs every bench at tt and prints their tables, `make CORNER=ss_cold` another corner, and `signoff sim signoff/bioamp.toml tran --corner tt` a single bench. `make tables` sweeps the kit's devices into the gm/ID tables in build/gmid/, which the sizes in spice/ quote. `make netlists` types out the capacitor arrays from sizing/caparray.py.
@@ -75,5 +77,6 @@ While designing, `make` runs every bench at tt and prints their tables, `make CO
 | bench/ | ngspice testbenches, the shared electrode, reference and load fixture, and the Python command benches (noise, headroom) |
 | bioamp/ | measurement code (FFT gain and THD, settling, loop gain, noise integration) and its pytest tests in tests/ |
 | sizing/ | gm/ID table sweeps and the capacitor-array generator |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | the gdstk script that draws the OTA and CMFB, and the script for their pictures in doc/ |
+| signoff/ | the configurations (bioamp, core), the locked limits and the pending list |
 | doc/ | design review table and the notes on each design failure met so far |
