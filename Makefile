@@ -13,7 +13,7 @@ CROSSING_BENCHES := ota_open pseudores loop_cm enable tran
 # electrode common-mode steps after the reset, V
 STEPS := -0.6,-0.5,-0.4,-0.3,-0.2,-0.1,0.1,0.2,0.25,0.3,0.35,0.4,0.5
 
-.PHONY: all tables netlists benches elements crossings steps test pytest signoff clean
+.PHONY: all tables netlists layout layout-png benches elements crossings steps test pytest signoff clean
 
 all: netlists benches
 
@@ -22,6 +22,15 @@ tables:
 
 netlists:
 	$(PYTHON) sizing/caparray.py --out spice
+
+# OTA and CMFB core cells, drawn by script
+layout:
+	$(PYTHON) layout/core.py --out build/gds
+
+# pictures for the documentation, committed with their generator
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py --gds build/gds --out doc
 
 # one corner, every bench, then the table that signoff leaves
 benches:
@@ -72,7 +81,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: netlists pytest elements signoff
+test: netlists layout pytest elements signoff
 
 clean:
 	rm -rf build
