@@ -309,7 +309,7 @@ def ota():
 
     # device sizes as in spice/ota.spice: total W, L, fingers
     size = {
-        "xtail": dict(w=96, l=4, nf=12),
+        "xtail": dict(w=384, l=8, nf=24),
         "xin": dict(w=320, l=4, nf=32),         # xin1 and xin2
         "xsink": dict(w=36, l=20, nf=9),        # xsinkn1/2 and xsinkp1/2
         "xctrl": dict(w=8.4, l=16, nf=1),       # xctrln and xctrlp
@@ -321,7 +321,7 @@ def ota():
         entry["w"] = entry["w"] / entry["nf"]
 
     order = ["gp", "gn", "tail", "foldn", "foldp", "sinkn", "sinkp", "vbn", "cmfb", "vcn",
-             "outn", "outp", "srcn", "srcp", "vcp", "vbp", "vbt", "vdd", "vss"]
+             "outn", "outp", "vcp", "vbp", "vbt", "vdd", "vss"]
     bands = []
     y = 0.0
 
@@ -378,24 +378,30 @@ def ota():
         via1(cell, ring_left + TAP_H / 2, band.bus["tail"])
     y = ring_top + 2.0
 
-    # PMOS tail and sources in the supply well
-    tail, src = size["xtail"], size["xsrc"]
-    band = Band(y, ["tail", "srcn", "srcp", "vdd"], ["vbt", "vbp"], wide=tail["w"])
-    tail_nets = ["vdd" if k % 2 == 0 else "tail" for k in range(tail["nf"] + 1)]
-    dev = band.add(cell, 0.0, "p", tail["w"], tail["l"], tail_nets, ["vbt"] * tail["nf"], "vdd", lvt=True)
-    band.add(cell, dev.right + 5.5, "p", src["w"], src["l"], ["srcn", "vdd", "srcp"], ["vbp", "vbp"], "vdd", lvt=True)
-    bands.append(band)
-    y = band.top + 0.7
+    # PMOS tail in two rows of 16 um fingers, tap on three sides like the cascodes
+    tail = size["xtail"]
+    fingers = tail["nf"] // 2
+    supply_bands = []
+    for _ in range(2):
+        band = Band(y, ["tail", "vdd"], ["vbt"], wide=tail["w"], top_tap=True)
+        tail_nets = ["vdd" if k % 2 == 0 else "tail" for k in range(fingers + 1)]
+        band.add(cell, 0.0, "p", tail["w"], tail["l"], tail_nets, ["vbt"] * fingers, "vdd", lvt=True, sides=True,
+                 top_tap=True)
+        supply_bands.append(band)
+        y = band.top + 0.7
 
-    # PMOS cascodes, tap on three sides because the fingers are 16 um wide
-    casp = size["xcasp"]
-    band = Band(y, ["srcn", "outn", "outp", "srcp", "vdd"], ["vcp"], wide=casp["w"], top_tap=True)
+    # PMOS cascodes with the sources between them, sharing srcn and srcp stripes
+    casp, src = size["xcasp"], size["xsrc"]
+    band = Band(y, ["srcn", "outn", "outp", "srcp", "vdd"], ["vcp", "vbp"], wide=casp["w"], top_tap=True)
     dev = band.add(cell, 0.0, "p", casp["w"], casp["l"], ["outn", "srcn"], ["vcp"], "vdd", lvt=True, sides=True,
                    top_tap=True)
+    dev = band.add(cell, dev.right + 2.1, "p", src["w"], src["l"], ["srcn", "vdd", "srcp"], ["vbp", "vbp"], "vdd",
+                   lvt=True)
     band.add(cell, dev.right + 2.1, "p", casp["w"], casp["l"], ["srcp", "outp"], ["vcp"], "vdd", lvt=True, sides=True,
              top_tap=True)
-    bands.append(band)
-    well(cell, bands[-2].devices + bands[-1].devices)
+    supply_bands.append(band)
+    bands += supply_bands
+    well(cell, [dev for band in supply_bands for dev in band.devices])
 
     channel = Channel(channel_start(bands), order)
     for band in bands:
@@ -465,12 +471,12 @@ def cmfb():
         via1(cell, ring_left + TAP_H / 2, band.bus["tail"])
     y = ring_top + 2.0
 
-    # tail and averager reset switches in the supply well
+    # tail, averager reset switch and its dummy in the supply well
     tail, reset = size["xtail"], size["xrst"]
-    band = Band(y, ["outp", "avg", "outn", "tail", "vdd"], ["vbp", "rstb"], wide=tail["w"])
+    band = Band(y, ["outp", "avg", "outn", "tail", "vdd"], ["vbp", "rstb", "vdd"], wide=tail["w"])
     tail_nets = ["vdd" if k % 2 == 0 else "tail" for k in range(tail["nf"] + 1)]
     dev = band.add(cell, 0.0, "p", tail["w"], tail["l"], tail_nets, ["vbp"] * tail["nf"], "vdd", lvt=True)
-    band.add(cell, dev.right + 3.5, "p", reset["w"], reset["l"], ["outp", "avg", "outn"], ["rstb", "rstb"], "vdd", lvt=True)
+    band.add(cell, dev.right + 3.5, "p", reset["w"], reset["l"], ["outp", "avg", "outn"], ["rstb", "vdd"], "vdd", lvt=True)
     well(cell, band.devices)
     bands.append(band)
     y = band.top + 0.7
