@@ -15,24 +15,49 @@ The lowest bus of every band is a static net (vss, vdd or tail), so no signal bu
 | xin1, xin2 | 4 rows of 16 fingers (W 10 um, L 4 um), units of two fingers sharing a drain, ABBAABBA over BAABBAAB, one shorted dummy at each row end, one n-well at tail with a metal tap ring |
 | xsinkn1/2, xsinkp1/2 | 6 rows of 6 fingers (W 4 um, L 20 um); each row interleaves the n and p series stacks, which share their vss stripes |
 | xctrln, xctrlp | one diffusion, drains outside, shared vss source in the middle |
+| xtail | 2 rows of 12 fingers (W 16 um, L 8 um) with vdd and tail stripes alternating, taps on three sides, in the vdd well |
 | xcasn1/2, xcasp1/2 | side by side, mirrored; the 16 um PMOS cascodes have taps on three sides |
-| xtail, xsrcn/p | one band in the vdd well; the two sources share their vdd stripe |
+| xsrcn, xsrcp | one diffusion between the PMOS cascodes, shared vdd source in the middle, each drain next to its own cascode |
 | xsense, xref | AB over BA in units of two 20 um fingers, shorted dummies at the row ends, tail well with a metal tap ring |
 | xdump, xdiode | one diffusion, diode ties in li, shared vss source |
-| xrstp, xrstn | one diffusion sharing avg |
+| xrstp, xrstn | one diffusion sharing avg; the gate of the dummy xrstn goes to a vdd bus, so it is held off |
 | xleak1 to xleak8 | four back-to-back pairs, each in its own well tied to its middle node |
 | xavgp, xavgn | 16 x 16 um MIM side by side on one met3 bottplate (avg); top plates on met4 leave on opposite sides |
 
 | Cell | Area (um2) |
 |---|---|
-| ota | 32159 |
-| cmfb | 13510 |
+| ota | 36169 |
+| cmfb | 13615 |
 
-The areas are signoff's CELL.area_um2 figures from `signoff run signoff/core.toml`. The OTA is large mostly because of the sinks (36 fingers of 4 x 20 um) and the met3 channel.
+The areas are signoff's CELL.area_um2 figures from `signoff run signoff/core.toml`. The OTA is large mostly because of the sinks (36 fingers of 4 x 20 um), the tail (24 fingers of 16 x 8 um) and the met3 channel.
 
 ## Extracted parasitics
 
-From `signoff extract signoff/core.toml ota`: each fold node carries about 300 fF of wiring and 120 fF between the two folds, which puts the fold pole near 2.5 MHz, well above the differential loop's 11 kHz crossing. Each OTA gate carries about 180 fF, of which 51 fF is to the other gate. The coupling from a gate to the opposite fold node is 2.1 fF on both sides.
+The figures below come from the extracted OTA of `signoff run signoff/core.toml` (build/signoff/core/netlists/ota.spice, the same netlist that `signoff extract signoff/core.toml ota` writes).
+
+| Net | Wiring capacitance | Largest parts |
+|---|---|---|
+| foldn, foldp | 311 fF, 316 fF | 111 fF between the two folds, 60 fF to its own sink midpoint |
+| gp, gn | 178 fF, 181 fF | 50 fF to the other gate, 80 fF and 88 fF to tail |
+| outn, outp | 64 fF, 65 fF | 28 fF between the two outputs |
+| tail | 1027 fF | 700 fF to vss, mostly the pair's n-well |
+| vbt | 158 fF | 110 fF to vdd |
+
+The fold capacitance keeps the fold pole near the 2.5 MHz first estimated for this layout, far above the differential loop's crossing (9.7 kHz at ff_hot, below). The coupling from a gate to the opposite fold node is 2.1 fF on gp and 2.2 fF on gn. The two gates differ by 3 fF in total, mostly in their coupling to tail, which is well inside the roughly 30 fF that CMRR allows. The layout with the earlier narrow tail had the same difference (180 and 182 fF). The wider tail raised vbt from 48 fF and tail from 980 fF, and the folds, gates and outputs moved by less than 5 fF.
+
+## Figures on the extracted core
+
+Each bench below was run once with `signoff sim signoff/bioamp.toml BENCH --corner C --samples 0 --out build/layout/NAME`. The OTA and CMFB come from their extracted layout and every other block from its schematic, which signoff labels "on the schematic".
+
+| Bench, corner | Figures | Row |
+|---|---|---|
+| ota_open, ss_cold | a0_db 93.13, pm_ol_deg 56.0, outcm_err_mv 3.29 | (open_loop_gain in core.toml: 93.17, 93.13 and 91.44 dB at tt, ss_cold and ff_hot) |
+| tran, tt | gain_db 39.90, thd_dbc -89.0, cm_ripple_mv 0.48 | function_typical, function and thd met |
+| tran, ss_cold | gain_db 39.91, thd_dbc -89.8, cm_ripple_mv 0.60 | function and thd met |
+| loop_dm, ff_hot | pm_deg 90.4, ugf_hz 9705 | phase_margin_differential met |
+| headroom, ss_cold | none | the bench fails on the extracted and on the schematic core alike |
+
+The headroom bench stops because the start-up transients of its tail points end with "timestep too small" at the branch current of vshiftn, the source between a summing node and its OTA gate. Point 0 failed in both passes on both netlists, so the bench reports no tail current. It is a tolerance of the bench and not of the layout, because a scratch copy of its tail deck with abstol raised from 1e-18 to 1e-15 runs every point to 60 us on both netlists and gives nearly the same 1% limit (79.2 mV extracted, 80.4 mV schematic, tail current 11.15 and 11.20 uA). That copy is not the bench, and its drift part was not run.
 
 ## Design failures met
 
