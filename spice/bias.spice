@@ -48,7 +48,7 @@ xoffcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 
 * VDD/2 from two identical diode-connected PMOS, each in its own well
 xcmsw vcmtop enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, drop under 1 mV
-xcmtop vcm vcm vcmtop vcmtop sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ strong inversion at VSG 0.9, about 0.6 uA; W/L as W 1 L 8, with the area for a vcm within 6 mV of VDD/2 over 30 seeds
+xcmtop vcm vcm vcmtop vcmtop sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ strong inversion at VSG 0.9, about 0.6 uA; six times the area of W 1 L 8 at the same W/L, because vcm mismatch adds to the output common-mode error
 xcmbot vcmbot vcmbot vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same device as the top one
 xcmen vcmbot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, drop under 1 mV
 xcmdec vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF against kickback from the reset switches
