@@ -85,6 +85,9 @@ def tail_deck(header, netlist, shifts, time_step, name, tail_off=False):
     # because the last step of a transient operating point carries trapezoidal ringing of
     # the capacitor currents, several uA here. That transient now and then stops with
     # 'timestep too small', and what it wrote up to then still serves if it ran 20 us.
+    # abstol is 1e-15 here, not 1e-18 as in the drift decks. At 1e-18 the transient often
+    # stopped at its first steps on the shift sources' branch current. In a transient the
+    # summing nodes follow their capacitors' charge, so the looser abstol costs them nothing.
     steps = " ".join(f"{shift:.4f}" for shift in shifts)
     tail_gate = "vtailoff vbtota vdd dc 0" if tail_off else "vtailon vbtota vbt dc 0"
     return f"""headroom {name}
@@ -92,7 +95,7 @@ def tail_deck(header, netlist, shifts, time_step, name, tail_off=False):
 .include {netlist}
 .include {ROOT / 'spice' / 'bioamp.spice'}
 .include {ROOT / 'bench' / 'fixture.spice'}
-.option gmin=1e-18 abstol=1e-18
+.option gmin=1e-18 abstol=1e-15
 vdd vdd 0 {{vdd}}
 vota vdd vddota dc 0
 {tail_gate}
@@ -194,9 +197,9 @@ def tail_limit(folder, header, netlist, step=0.01, top=0.15):
     leaves the cascode branches alone on the supply. Their current is set by the PMOS sources
     and does not depend on the input common mode.
     Now and then the start-up transient of one point stops with 'timestep too small'. Those
-    points run once more with a finer step. A point that fails again is dropped, but the first
-    point and the two that bracket the 1% crossing must be good and no more than two steps
-    apart, or the bench fails.
+    points run once more with a finer step, and then half a step to either side with a coarser
+    one. A point that fails every time is dropped, but the first point and the two that bracket
+    the 1% crossing must be good and no more than two and a half steps apart, or the bench fails.
     """
     count = int(round(top / step))
     shifts = [round(index * step, 6) for index in range(count + 1)]
@@ -204,11 +207,17 @@ def tail_limit(folder, header, netlist, step=0.01, top=0.15):
     if failed:
         again, failed = tail_points(folder, header, netlist, failed, "0.3u", "tail_again")
         good.update(again)
+    if failed:
+        # half a step to either side, since a point that failed twice tends to fail again
+        beside = sorted({round(max(shift + side * step / 2, 0.0), 6) for shift in failed for side in (-1, 1)}
+                        | ({0.0} if 0.0 in failed else set()))
+        third, _ = tail_points(folder, header, netlist, beside, "0.4u", "tail_beside")
+        good.update(third)
     branches, lost = tail_points(folder, header, netlist, [0.0], "0.5u", "branches", tail_off=True)
     if lost:
         raise BenchError("no operating point with the tail off")
     branches = branches[0.0][0]
-    points = [(shift, good[shift][0] - branches, good[shift][1]) for shift in shifts if shift in good]
+    points = [(shift, good[shift][0] - branches, good[shift][1]) for shift in sorted(good)]
     if not points or points[0][0] != 0 or points[0][1] <= 0:
         raise BenchError("no tail current at the operating point")
     reference = points[0][1]
@@ -219,7 +228,7 @@ def tail_limit(folder, header, netlist, step=0.01, top=0.15):
                 raise BenchError(f"the points between {shift_a:.3f} V and {shift_b:.3f} V failed, "
                                  "where the tail current falls through 1%")
             crossing = shift_a + (shift_b - shift_a) * (tail_a - threshold) / (tail_a - tail_b)
-            return crossing, points[0][2], reference, len(failed)
+            return crossing, points[0][2], reference, len([shift for shift in shifts if shift not in good])
     raise BenchError(f"the tail current stays within 1% up to a rise of {top} V; widen the sweep")
 
 
