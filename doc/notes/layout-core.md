@@ -55,9 +55,9 @@ Each bench below was run once with `signoff sim signoff/bioamp.toml BENCH --corn
 | tran, tt | gain_db 39.90, thd_dbc -89.0, cm_ripple_mv 0.48 | function_typical, function and thd met |
 | tran, ss_cold | gain_db 39.91, thd_dbc -89.8, cm_ripple_mv 0.60 | function and thd met |
 | loop_dm, ff_hot | pm_deg 90.4, ugf_hz 9705 | phase_margin_differential met |
-| headroom, ss_cold | none | the bench fails on the extracted and on the schematic core alike |
+| headroom, ss_cold | tail_ua 11.147, tail_limit_mv 79.24, drift_mv -14.93, tail_margin_mv 64.31 | (tail_headroom runs with mismatch only) |
 
-The headroom bench stops because the start-up transients of its tail points end with "timestep too small" at the branch current of vshiftn, the source between a summing node and its OTA gate. Point 0 failed in both passes on both netlists, so the bench reports no tail current. It is a tolerance of the bench and not of the layout, because a scratch copy of its tail deck with abstol raised from 1e-18 to 1e-15 runs every point to 60 us on both netlists and gives nearly the same 1% limit (79.2 mV extracted, 80.4 mV schematic, tail current 11.15 and 11.20 uA). That copy is not the bench, and its drift part was not run.
+The headroom bench first stopped on both netlists, because the start-up transients of its tail points ended with "timestep too small" at the branch current of a shift source. Its tail decks now run with abstol 1e-15 (doc/notes/meas-headroom-supply.md), and the row above comes from `signoff sim signoff/bioamp.toml headroom --corner ss_cold --samples 0 --out build/head_ext` on the extracted core.
 
 ## Design failures met
 
