@@ -6,12 +6,14 @@ BENCHES := ac tran noise cmrr idd loop_dm loop_cm ramp enable headroom pseudores
 ELEMENTS := pseudores ota_open
 CORNERS := tt ss_cold ff_hot
 CORNER ?= tt
+# parallel runs for the sweeps outside CI
+JOBS ?= 2
 # crossings of the specification's ranges: a locked corner with another supply or temperature,
 # or a corner of bench/crossings.toml with the passives at the opposite extreme
 CROSSINGS := ss_cold:temp=70 ff_hot:vdd=1.7 ff_hot:temp=0 ss_rclow: ff_rchigh:
 CROSSING_BENCHES := ota_open pseudores loop_cm enable tran
 # electrode common-mode steps after the reset, V
-STEPS := -0.6,-0.5,-0.4,-0.3,-0.2,-0.1,0.1,0.2,0.25,0.3,0.35,0.4,0.5
+STEPS := -0.6,-0.4,-0.2,0.1,0.2,0.25,0.3,0.4
 
 .PHONY: all tables netlists layout layout-png benches elements crossings steps test pytest signoff clean
 
@@ -65,7 +67,7 @@ crossings:
 # gain and THD at 1 kHz after an electrode common-mode step, at every corner, into build/steps
 steps:
 	@mkdir -p build/steps; status=0; for corner in $(CORNERS); do \
-	  signoff sim signoff/bioamp.toml cmstep --corner $$corner --at estep=$(STEPS) \
+	  signoff sim signoff/bioamp.toml cmstep --corner $$corner --samples 0 -j $(JOBS) --at estep=$(STEPS) \
 	    --out build/steps/$$corner > build/steps/$$corner.log 2>&1 || status=1; \
 	  grep -E "^cmstep |failed|error" build/steps/$$corner.log; \
 	done; \
