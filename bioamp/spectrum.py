@@ -100,9 +100,53 @@ def thd_dbc(samples, cycles, label):
     return 20 * math.log10(harmonics / fundamental)
 
 
+def decaying_term(grid, samples, frequency):
+    """Least-squares exponential in samples, fitted beside a constant and the harmonics.
+
+    For a given time constant the fit is linear, so the time constant is
+    scanned on a log scale from a tenth of a period to a thousand windows,
+    and the scan is narrowed around its best point a few times.
+    """
+    elapsed = np.asarray(grid, dtype=float) - grid[0]
+    span = elapsed[-1]
+    angle = 2 * math.pi * frequency * elapsed
+    columns = [np.ones(len(elapsed))]
+    for order in range(1, HARMONICS + 1):
+        columns += [np.cos(order * angle), np.sin(order * angle)]
+    basis, _ = np.linalg.qr(np.column_stack(columns))
+
+    def off_harmonics(values):
+        return values - basis @ (basis.T @ values)
+
+    rest = off_harmonics(np.asarray(samples, dtype=float))
+
+    def fit(log_tau):
+        # 1 - exp(-t/tau), scaled by tau, tends to a ramp as tau grows, so a
+        # slow decay stays apart from the constant column. The constant that
+        # this shape adds to the term does not reach the harmonics.
+        tau = math.exp(log_tau)
+        shape = -np.expm1(-elapsed / tau) * tau / span
+        shape_rest = off_harmonics(shape)
+        weight = float(shape_rest @ rest) / float(shape_rest @ shape_rest)
+        misfit = float(np.sum((rest - weight * shape_rest) ** 2))
+        return misfit, weight * shape
+
+    low, high = math.log(0.1 / frequency), math.log(1e3 * span)
+    for _ in range(4):
+        scan = np.linspace(low, high, 41)
+        best = int(np.argmin([fit(value)[0] for value in scan]))
+        low, high = scan[max(best - 1, 0)], scan[min(best + 1, len(scan) - 1)]
+    return fit((low + high) / 2)[1]
+
+
 def analyse(time, outp, outn, inp, inn, frequency=1e3, cycles=4, settle=0.0,
-            points=None, inverting=False):
-    """gain_db, thd_dbc, cm_ripple_mv and floor_dbc over the last whole cycles."""
+            points=None, inverting=False, decay=False):
+    """gain_db, thd_dbc, cm_ripple_mv and floor_dbc over the last whole cycles.
+
+    With decay, a decaying exponential fitted beside the harmonics is taken
+    out of the differential output first, so that a high-pass transient
+    still dying away in the window is not read as distortion.
+    """
     time = np.asarray(time, dtype=float)
     start, stop = analysis_window(time, frequency, cycles, settle)
     cycles = int(cycles)
@@ -117,6 +161,8 @@ def analyse(time, outp, outn, inp, inn, frequency=1e3, cycles=4, settle=0.0,
     plus, minus = resampled(outp), resampled(outn)
     output = plus - minus
     source = resampled(inp) - resampled(inn)
+    if decay:
+        output = output - decaying_term(grid, output, frequency)
 
     output_tone = harmonic_bins(output, cycles)[0]
     input_tone = harmonic_bins(source, cycles)[0]

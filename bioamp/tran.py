@@ -1,4 +1,4 @@
-"""Post script of the tran bench: gain, THD and output common-mode ripple."""
+"""Post script of the tran benches: gain, THD and output common-mode ripple."""
 
 import sys
 
@@ -18,6 +18,8 @@ def main(argv=None):
                          help="time in s before which the window must not start")
     options.add_argument("--points", type=int, default=None,
                          help="resampled points per window (default: a power of two, 1024 or more per cycle)")
+    options.add_argument("--decay", action="store_true",
+                         help="take a fitted decaying exponential out of the window before the FFT")
     options.add_argument("--inverting", action="store_true",
                          help="expect outp-outn in antiphase with inp-inn")
     options.add_argument("--time", default="time")
@@ -34,7 +36,7 @@ def main(argv=None):
             table.real(arguments.outp), table.real(arguments.outn),
             table.real(arguments.inp), table.real(arguments.inn),
             frequency=arguments.frequency, cycles=arguments.cycles, settle=arguments.settle,
-            points=arguments.points, inverting=arguments.inverting)
+            points=arguments.points, inverting=arguments.inverting, decay=arguments.decay)
 
     return run(PROGRAM, body)
 
