@@ -1,6 +1,6 @@
 # THD at 10 Hz over mismatch at ff_hot
 
-At ff_hot the pseudo-resistor is resistive at 10 Hz and carries about a seventh of the feedback current, so its nonlinearity reaches the output. The nominal THD there is -64.4 dBc, almost all third harmonic. Over the 30 fixed seeds 28 samples exceed -60 dBc and the worst reads -47.8 dBc, now mostly second harmonic. The row thd_10hz_mismatch is missed, and the design is unchanged.
+At ff_hot the pseudo-resistor is resistive at 10 Hz and carries about a seventh of the feedback current, so its nonlinearity reaches the output. The nominal THD there is -64.4 dBc, almost all third harmonic. Over the 30 fixed seeds 27 samples exceed -60 dBc on the extracted core and the worst reads -48.3 dBc, now mostly second harmonic (28 samples and -47.8 dBc on the schematic). The row thd_10hz_mismatch is missed, and the design is unchanged.
 
 ## Cause
 
@@ -35,4 +35,4 @@ With 16 units and two devices a half, the other benches gave gain 39.92, 39.93 a
 
 The row needs both a pseudo-resistor whose even harmonics sit near -70 dBc in the mean and an averager that holds the output common mode at 10 Hz. A longer stack also needs benches that find the stack's operating point at ss_cold, of which the shifted reference is half.
 
-The committed figures come from `signoff sim signoff/bioamp.toml tran10 --corner ff_hot --samples 30 -j 2 --schematic`. The 12-unit, the single-device 16-unit and the drawn two-device 16-unit stacks ran through the same command with the stack in spice/pseudores.spice, and the other rows of the table on copies of the committed seeds' run folders with the subcircuit replaced and ngspice run by hand. The conductances come from the pseudores element bench, run the same way. None of these stacks was committed.
+The figures for the committed stack come from `signoff sim signoff/bioamp.toml tran10 --corner ff_hot --samples 30 -j 2`, on the extracted core and, with `--schematic`, on the schematic. The rest of this note is from the schematic. The 12-unit, the single-device 16-unit and the drawn two-device 16-unit stacks ran through the same command with the stack in spice/pseudores.spice, and the other rows of the table on copies of the committed seeds' run folders with the subcircuit replaced and ngspice run by hand. The conductances come from the pseudores element bench, run the same way. None of these stacks was committed.

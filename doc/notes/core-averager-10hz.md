@@ -1,6 +1,6 @@
 # CMFB averager resistive at 10 Hz at ff_hot
 
-Over the 30 seeds at ff_hot, with a 10 mVpp tone at 10 Hz, the output common mode moved by 47 to 197 mV peak to peak (cm_ripple_mv), against 0.35 mV at the nominal corner. In the worst seed the averaging node stayed at 0.9506 V while the output mean fell by about 120 mV during one half of each cycle and not the other.
+Over the 30 seeds at ff_hot, with a 10 mVpp tone at 10 Hz, the output common mode moved by 47 to 197 mV peak to peak (cm_ripple_mv) on the schematic and by 7 to 225 mV on the extracted core, against 0.35 and 0.28 mV at the nominal corner. In the worst seed the averaging node stayed at 0.9506 V while the output mean fell by about 120 mV during one half of each cycle and not the other.
 
 Cause: each leg of the averager's DC path is about 2.8 Gohm at ff_hot, against 0.5 pF of MIM, so the averager's own corner is near 110 Hz there. At 10 Hz the sense node is set by the two legs' currents, not by the capacitors. The back-to-back pairs saturate at a 0.25 V swing, and with mismatch the two legs saturate at different currents, so the CM loop moves the outputs until the stronger leg comes out of saturation. Through the pseudo-resistors, whose DC then changes with the signal, the excursion also reaches the differential output.
 
@@ -8,4 +8,4 @@ Copies of the seeds' decks with the averager's DC path cut (each leg's last devi
 
 Not fixed. The averager's corner must sit well below 10 Hz at ff_hot, with a DC path of far lower conductance or larger capacitors, which acts against the settling of the sense node and its leakage at ss_cold (core-averager-ss-cold.md). spice/cmfb.spice and the drawn core are unchanged.
 
-Figures from the schematic, by `signoff sim signoff/bioamp.toml tran10 --corner ff_hot --samples 30 -j 2 --schematic` and by copies of its run folders rerun by hand with the changes named. The averaging node was saved by adding v(xdut.xloops.xcmfb.avg) to a copy's wrdata line.
+Figures from the schematic unless named, by `signoff sim signoff/bioamp.toml tran10 --corner ff_hot --samples 30 -j 2 --schematic` (without `--schematic` for the extracted core) and by copies of its run folders rerun by hand with the changes named. The averaging node was saved by adding v(xdut.xloops.xcmfb.avg) to a copy's wrdata line.
