@@ -63,3 +63,38 @@ The plan was read by reviewers who saw only the requirements and the plan, and w
      - serious
      - The pseudo-resistor has a substrate port, and every one of its wells carries the kit's well-to-substrate diode with a drawn area and perimeter, in every bench.
      - ``pseudores`` (``i_dc_fa``, ``i3_pa``) and ``headroom``
+
+Review of the first circuit
+---------------------------
+
+Once the first circuit met every locked row at the three corners on the schematic, it was run outside its benches with ``signoff sim`` at the corners named, and the plan for the next step was read once more. The rows below come from those runs, so each failing case here was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+ROW14
+   * - 15. A 10 mVpp tone at 10 Hz read 0.6 s after a zero-phase start gave -64.4 dBc at ff_hot, where the pseudo-resistor is resistive and carries about a seventh of the feedback current. Over 30 seeds at ff_hot the worst is -48.3 dBc on the extracted core, with 27 seeds over -60 dBc. Mismatch between the halves of each pseudo-resistor unit gives a second harmonic, and the CMFB averager, whose own corner is near 110 Hz at ff_hot, lets mismatch move the output common mode by up to 225 mV at 10 Hz.
+     - serious
+     - Not fixed. Stacks of 12, 16 and 32 units at the same conductance left 1 to 19 seeds over -60 dBc, and 16 units broke the ss_cold operating points of the element, noise, headroom and ac benches. The row stays missed and listed in signoff/pending. A fix needs a pseudo-resistor whose even harmonics sit near -70 dBc in the mean and an averager whose corner lies well below 10 Hz at ff_hot.
+     - ``tran10`` rows ``thd_10hz`` (every corner) and ``thd_10hz_mismatch`` (30 seeds at ff_hot), doc/notes/aux-pseudores-10hz-mismatch.md and doc/notes/core-averager-10hz.md
+   * - 16. An electrode common-mode step after the reset reaches the OTA gates almost whole and stays there for minutes. At ss_cold +0.3 V left 3 dB of gain until en toggled, and the tail margin was 16.6 mV in the worst of 30 samples.
+     - moderate
+     - The tail is 24 fingers of W 16 um, L 8 um, a 3:1 copy of an eight-finger reference at 4 uA, so it stays in saturation up to a rise of about 80 mV at ss_cold. The worst tail margin of 30 samples at ss_cold is 55.4 mV on the schematic. The largest step of each sign that keeps the gain and THD rows is recorded for each corner.
+     - ``headroom`` over 30 samples at ss_cold, and ``make steps`` (doc/notes/core-cm-step.md)
+   * - 17. The tail and the sinks are mirrored from different lines, so their mismatch is carried by the CMFB pair. Over 30 seeds at tt the output common mode sat up to 10.6 mV from VDD/2, and the reset left up to 24.7 mV of differential offset because the averager's two reset switches shorted the outputs during the reset.
+     - moderate
+     - The averager is reset from outp alone, with a dummy on outn. The tail reference runs at 4 uA with eight fingers, and the two diodes that make vcm have six times the area. Over 30 seeds at tt the common-mode error is at most 7.2 mV and the offset at most 1.0 mV on the schematic.
+     - rows ``cm_error``, ``reset_offset``, ``gain_mismatch`` and ``thd_mismatch`` over 30 seeds at tt, from ``tran`` and its ``bioamp.offset`` post
+   * - 18. An extracted netlist is flat and renumbered, so the headroom bench's device probe on the tail has nothing to name and every point fails.
+     - serious
+     - The OTA has a supply pin of its own inside ``bioamp_loops``, and the bench reads its current with the tail on and with the tail gate at VDD. On the schematic at ss_cold the 1% crossing came out at 42.16 mV from the supply current and 42.14 mV from the device probe.
+     - ``headroom`` on the extracted core, doc/notes/meas-headroom-supply.md
+   * - 19. A crossing of the passives kept as a row would need a corner of its own, which reruns every locked row there.
+     - minor
+     - Supply and temperature crossings become rows limited to one corner with ``at``. Passive crossings are recorded runs of a make target.
+     - ``make crossings``, doc/notes/crossings.md

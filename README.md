@@ -56,9 +56,9 @@ The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the three corners and with mismatch, holds each figure to the specification's locked limits in signoff/bioamp.limits.toml and tries the planted faults in tests/faults/. Only a last line of SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because the items in signoff/pending are not built yet: the Verilog-A model and its two rows, the second circuit fault, the datasheet and the runs at the crossing corners.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the three corners and with mismatch, holds each figure to the specification's locked limits in signoff/bioamp.limits.toml and to the project's own rows, and tries the planted faults in tests/faults/. Only a last line of SIGNOFF PASS is signed off. Today signoff/bioamp.toml ends in SIGNOFF OPEN, because the items in signoff/pending are open: the Verilog-A model with its row and its fault, the datasheet, THD at 10 Hz over mismatch at ff_hot, and THD at 1 kHz over mismatch at ff, 1.7 V, 70 C.
 
-The OTA and the CMFB are drawn by layout/core.py (`make layout`), and signoff/core.toml checks them: DRC in Magic and KLayout, LVS in netgen, capacitance extraction, the open-loop gain of the extracted OTA and a planted layout fault. Every bench of signoff/bioamp.toml simulates these two cells from their extracted layout. doc/notes/layout-core.md describes the layout and gives the figures measured on it.
+The OTA and the CMFB are drawn by layout/core.py (`make layout`), and signoff/core.toml checks them: DRC in Magic and KLayout, LVS in netgen, capacitance extraction, the open-loop gain of the extracted OTA and a planted layout fault. It ends in SIGNOFF PASS. Every bench of signoff/bioamp.toml simulates these two cells from their extracted layout, and every other block from its schematic. The drawn areas, from signoff's figures in `signoff run signoff/core.toml`, are 36169 um2 for ota and 13615 um2 for cmfb. `make layout-png` draws doc/layout-ota.png and doc/layout-cmfb.png with KLayout's Python module ($PYTHON_EXE), and doc/notes/layout-core.md describes the layout and gives the figures measured on it.
 
 ## Using it
 
@@ -69,7 +69,7 @@ bash .ci/run      # installs the Python packages, then runs make test
 make test         # layout, pytest, element benches at every corner, signoff run, the pending list
 ```
 
-While designing, `make` runs every bench at tt and prints their tables, `make CORNER=ss_cold` another corner, and `signoff sim signoff/bioamp.toml tran --corner tt` a single bench. `make tables` sweeps the kit's devices into the gm/ID tables in build/gmid/, which the sizes in spice/ quote. `make netlists` types out the capacitor arrays from sizing/caparray.py.
+While designing, `make` runs every bench at tt and prints their tables, `make CORNER=ss_cold` another corner, and `signoff sim signoff/bioamp.toml tran --corner tt` a single bench. Three longer sweeps run outside CI and record failures too: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, doc/notes/crossings.md), `make steps` (gain and THD after an electrode common-mode step, doc/notes/core-cm-step.md) and `make ramps` (start-up over linear supply ramps from 10 us to 10 ms). `make tables` sweeps the kit's devices into the gm/ID tables in build/gmid/, which the sizes in spice/ quote. `make netlists` types out the capacitor arrays from sizing/caparray.py.
 
 | Folder | Contents |
 |---|---|

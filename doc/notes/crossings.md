@@ -1,0 +1,15 @@
+# Crossings of the specification's ranges
+
+The locked corners pair slow process with 1.7 V and 0 C and fast process with 1.9 V and 70 C. `make crossings` runs each block's shortest bench once at the other ends of those ranges: ss at 1.7 V and 70 C, ff at 1.7 V and 70 C, ff at 1.9 V and 0 C, and ss and ff with the resistors and capacitors at the opposite extreme to the transistors (corners ss_rclow and ff_rchigh of bench/crossings.toml). The benches are ota_open (the OTA with its CMFB), pseudores (the pseudo-resistor alone), loop_cm (the common-mode loop), enable (bias, reset timer and start-up of the whole amplifier) and tran (the whole amplifier at 1 kHz). The tran bench ran its 30 fixed mismatch seeds as well, since its rows over mismatch come with it.
+
+| Crossing | A0 (dB) | Pseudo-resistor f_low (Hz) | CM loop phase margin (deg) | Settling after enable (us) | Gain (dB) | THD (dBc) | THD, worst of 30 seeds (dBc) | Output CM error, worst of 30 seeds (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.7 V, 70 C | 93.45 | 0.30 | 74.5 | 83.1 | 39.90 | -77.1 | -74.1 | 5.86 |
+| ff, 1.7 V, 70 C | 91.12 | 1.45 | 76.0 | 63.9 | 39.88 | -84.2 | **-58.4** | 6.15 |
+| ff, 1.9 V, 0 C | 92.41 | 0.0018 | 75.3 | 68.8 | 39.90 | -92.9 | -79.5 | 5.18 |
+| ss_rclow | 93.13 | 0.00012 | 75.1 | 69.5 | 39.91 | -88.7 | -80.8 | 7.10 |
+| ff_rchigh | 91.44 | 1.45 | 75.6 | 83.9 | 39.89 | -84.2 | -61.5 | 4.98 |
+
+Every block works at every crossing, and every row that these benches carry is met without mismatch. One row is missed over mismatch: THD at 1 kHz at ff, 1.7 V, 70 C, where seed 16 gives -58.4 dBc against -60 dBc, and the same seed gives -61.5 dBc at ff_rchigh. In that seed the output common mode ripples by 13.5 mV at 1 kHz, against about 1 mV in the other seeds. The cause is the one found at 10 Hz (doc/notes/core-averager-10hz.md and doc/notes/aux-pseudores-10hz-mismatch.md): at 70 C with fast devices the CMFB averager's leak pairs and the pseudo-resistors conduct enough that their mismatch reaches the output. It is not mended. The case is listed in signoff/pending rather than kept as a row, because a row over 30 seeds at that crossing would add about as much CPU time to every sign-off run as the tran rows over mismatch at tt.
+
+The figures come from `make crossings`, which runs `signoff sim bench/crossings.toml BENCH --corner C [--at vdd=1.7 | --at temp=...]` for each case, with the OTA and CMFB from their extracted layout and every other block from its schematic. The summary is in build/crossings/summary.txt.
