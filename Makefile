@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac tran noise cmrr idd loop_dm loop_cm ramp enable headroom pseudores ota_open
+BENCHES := ac tran noise cmrr idd loop_dm loop_cm ramp enable ramp_slow headroom pseudores ota_open
 ELEMENTS := pseudores ota_open
 CORNERS := tt ss_cold ff_hot
 CORNER ?= tt
@@ -13,7 +13,10 @@ CROSSING_BENCHES := ota_open pseudores loop_cm enable tran
 # electrode common-mode steps after the reset, V
 STEPS := -0.6,-0.5,-0.4,-0.3,-0.2,-0.1,0.1,0.2,0.25,0.3,0.35,0.4,0.5
 
-.PHONY: all tables netlists layout layout-png benches elements crossings steps test pytest signoff clean
+# linear supply ramps to full scale, s
+RAMP_TIMES := 10e-6,100e-6,1e-3,2e-3,5e-3,10e-3
+
+.PHONY: all tables netlists layout layout-png benches elements crossings steps ramps test pytest signoff clean
 
 all: netlists benches
 
@@ -68,6 +71,15 @@ steps:
 	  signoff sim signoff/bioamp.toml cmstep --corner $$corner --at estep=$(STEPS) \
 	    --out build/steps/$$corner > build/steps/$$corner.log 2>&1 || status=1; \
 	  grep -E "^cmstep |failed|error" build/steps/$$corner.log; \
+	done; \
+	exit $$status
+
+# linear supply ramps from 10 us to 10 ms at every corner, settle times in build/ramps.md
+ramps:
+	@mkdir -p build; status=0; rm -f build/ramps.md; for corner in $(CORNERS); do \
+	  signoff sim signoff/bioamp.toml ramp_slow --corner $$corner --at ecm=0.5 \
+	    --at ramp_time=$(RAMP_TIMES) -j 3 --out build/ramps/$$corner || status=1; \
+	  cat build/ramps/$$corner/spec/table.md >> build/ramps.md; \
 	done; \
 	exit $$status
 
