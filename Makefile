@@ -2,8 +2,8 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac tran noise cmrr idd loop_dm loop_cm ramp enable ramp_slow headroom pseudores ota_open
-ELEMENTS := pseudores ota_open
+BENCHES := ac tran noise cmrr idd loop_dm loop_cm ramp enable ramp_slow supply_exp watch headroom pseudores ota_open
+ELEMENTS := pseudores ota_open watch
 CORNERS := tt ss_cold ff_hot
 CORNER ?= tt
 # crossings of the specification's ranges: a locked corner with another supply or temperature,
@@ -74,12 +74,14 @@ steps:
 	done; \
 	exit $$status
 
-# linear supply ramps from 10 us to 10 ms at every corner, settle times in build/ramps.md
+# linear supply ramps from 10 us to 10 ms at every corner, failures included, into build/ramps
+# (RAMP_FLAGS=--schematic simulates the core from its schematic)
 ramps:
-	@mkdir -p build; status=0; rm -f build/ramps.md; for corner in $(CORNERS); do \
+	@mkdir -p build/ramps; status=0; for corner in $(CORNERS); do \
 	  signoff sim signoff/bioamp.toml ramp_slow --corner $$corner --at ecm=0.5 \
-	    --at ramp_time=$(RAMP_TIMES) -j 3 --out build/ramps/$$corner || status=1; \
-	  cat build/ramps/$$corner/spec/table.md >> build/ramps.md; \
+	    --at ramp_time=$(RAMP_TIMES) $(RAMP_FLAGS) -j 2 --out build/ramps/$$corner \
+	    > build/ramps/$$corner.log 2>&1 || status=1; \
+	  grep -E "^ramp_slow |failed|error" build/ramps/$$corner.log; \
 	done; \
 	exit $$status
 

@@ -1,0 +1,34 @@
+Reset timer, vcm watch: how far vcm moves after release before the reset runs again
+.include $ROOT/bench/fixture.spice
+.option gmin=1e-18 abstol=1e-18
+
+vdd vdd 0 {vdd}
+ven enable 0 pulse(0 {vdd} 5u 10n 10n 1 2)
+ren enable en 1k
+xreference iref reference
+xbias iref en vbt vbp vcp vcn vbn vcmbias vdd 0 bias
+
+* vcm from the bench, steady until the reset has ended, then 60 mV over 1.2 ms in one direction
+vmove vcm 0 pwl(0 {vdd/2} 300u {vdd/2} 1.5m {vdd/2 + direction*60m})
+
+xreset en vbn vcm rst rstb vdd 0 reset
+
+.csparam sense = {direction}
+.csparam half = {vdd/2}
+
+.control
+tran 0.5u 1.5m
+
+* The copy is read at 290 us, so the reset must have ended by then.
+meas tran released when v(rst)=$&half fall=1
+if released > 290e-6
+  echo "reset still running at 290 us: rst fell at $&released s"
+  let failed = no_such_vector
+end
+meas tran held find v(xreset.vhold) at=290e-6
+meas tran cleared when v(xreset.clearing)=$&half rise=1 from=300e-6
+meas tran moved find v(vcm) at=cleared
+let trip_mv = (moved - held) * 1000 * sense
+print trip_mv
+.endc
+.end
