@@ -50,6 +50,10 @@ xflagn flag ramping vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.12
 * voltage across the open channel or its junction and does not drift.
 xhold vhold trackb vcm vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt size, VSG at least 0.85 V while closed
 xchold vhold vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF, charge injection under 1 mV
+* The copy needs a DC path to vcm. Through the open switch alone (3 fS at tt) the operating point
+* of the loop_dm bench failed at tt. The leak device takes the copy to vcm with a time constant of
+* about 0.5 s at ff_hot and a minute at tt, far slower than any supply ramp.
+xleak vhold vcm vcm vcm sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off at VGS 0, 17 fS at tt and 1.7 pS at ff_hot
 
 * comparator tails, 100 nA each
 * Four charge-current units, so the mirrors settle within a few us after en rises. At 25 nA the
@@ -62,8 +66,8 @@ xdnt dntail tldia vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=0.58 as=0.87 p
 * rise of vcm: a 3:4 NMOS pair in weak inversion, so vcm must sit about 12 mV above vhold to win
 * NMOS, because the gate-to-bulk capacitance of the pair then loads vhold to ground. A PMOS pair
 * coupled vhold to VDD, so the copy rose with the supply and a slow ramp never tripped it.
-* The areas hold the mismatch of the trip point near 1.5 mV. With units of W 2, L 2 and a mirror
-* of W 1, L 4 it spread from 1 to 35 mV over 30 seeds at tt.
+* The areas keep the trip point's sigma near 1.2 mV. With units of W 2, L 2 and a mirror of W 1,
+* L 4 it spread from 1 to 35 mV over 30 seeds at tt.
 xupa1 upok vcm uptail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units, weak inversion at 14 nA each
 xupa2 upok vcm uptail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xupa3 upok vcm uptail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -99,23 +103,23 @@ xdnsnk dnok dnmir vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.
 * empty. The clear acts only while the copy is held, so comparators that are still settling after
 * enable cannot hold the timer.
 xmvn moved tldia vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one charge-current unit
-xmvp1 moved upok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmvp1 moved upok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, for little crossing current while upok falls slowly
 xmvp2 moved dnok vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbp movedb moved vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, for little crossing current on the slow input
 xmbn movedb moved vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xclp clearing movedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclp clearing movedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum logic
 xcln clearing movedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmvclear timer clearing clrmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the timer empties over about 0.1 us
 xmvheld clrmid trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clears only while the copy is held
 
 * hold switch control
-* The copy tracks vcm while rst is high, except from a trip until the timer is empty: the copy is
-* then held, so the comparator stays tripped and the timer keeps clearing, and every rerun lasts
-* a whole timer period. trackb = not(rst and (movedb or empty)).
+* The copy tracks vcm while rst is high, except from a trip until the timer is empty. Held over
+* that time, it keeps the comparator tripped and the timer clearing, so every rerun lasts a whole
+* timer period. trackb = not(rst and (movedb or empty)).
 xemp empty pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one charge-current unit as the load
 xemn empty timer vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks 25 nA from about 0.3 V, so empty rises only near the bottom
 xemoff empty en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empty while disabled, so the copy tracks vcm from the start
-xtrp1 trackb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrp1 trackb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum logic, series PMOS at twice the width
 xtrp2 trpmid movedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtrp3 trackb empty trpmid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtrn1 trackb rst trnmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
