@@ -304,6 +304,42 @@ def well(cell, devices, margin=0.3):
          max(d.right for d in devices) + margin, max(d.top for d in devices) + margin)
 
 
+def centroid_pair(cell, bands, y, device, unit, rows, ring_right):
+    """Rows of two-finger units sharing a drain, with a shorted dummy at each row end, in one
+    well at tail inside a metal tap ring. unit maps A and B to (gate, drain). Returns the next y."""
+    assert sum(row.count("A") for row in rows) * 2 == device["nf"]
+    gates_ab = [unit["A"][0], unit["B"][0]]
+    drains_ab = [unit["A"][1], unit["B"][1]]
+    ring_bottom = y
+    y += 1.0
+    pair_bands = []
+    for index, units in enumerate(rows):
+        nets, gates = ["tail", "tail"], ["tail"]
+        for letter in units:
+            gate, drain = unit[letter]
+            gates += [gate, gate]
+            nets += [drain, "tail"]
+        gates.append("tail")
+        nets.append("tail")
+        # the bus order flips from row to row, so each drain and gate bus sees the same neighbours
+        below = (drains_ab if index % 2 == 0 else drains_ab[::-1]) + ["tail"]
+        above = gates_ab if index % 2 == 0 else gates_ab[::-1]
+        band = Band(y, below, above, wide=device["w"])
+        band.add(cell, 0.0, "p", device["w"], device["l"], nets, gates, "tail", lvt=True)
+        pair_bands.append(band)
+        bands.append(band)
+        y = band.top + 0.7
+    ring_top = y + 0.3
+    ring_left = -2.6
+    ring(cell, "p", ring_left, ring_bottom, ring_right, ring_top, metal=True)
+    rect(cell, NWELL, ring_left - 0.2, ring_bottom - 0.2, ring_right + 0.2, ring_top + 0.2)
+    for band in pair_bands:
+        band.start = ring_left
+        via1(cell, ring_right - TAP_H / 2, band.bus["tail"])
+        via1(cell, ring_left + TAP_H / 2, band.bus["tail"])
+    return ring_top + 2.0
+
+
 def ota():
     cell = gdstk.Cell("ota")
 
@@ -345,38 +381,9 @@ def ota():
     bands.append(band)
     y = band.top + 2.0
 
-    # input pair: ABBA over BAAB in units of two fingers sharing a drain, dummies at the row ends
-    pair = size["xin"]
-    unit = {"A": ("gp", "foldn"), "B": ("gn", "foldp")}
-    rows = ["ABBAABBA", "BAABBAAB", "ABBAABBA", "BAABBAAB"]
-    assert sum(r.count("A") for r in rows) * 2 == pair["nf"]
-    ring_bottom = y
-    y += 1.0
-    pair_bands = []
-    for index, units in enumerate(rows):
-        nets, gates = ["tail", "tail"], ["tail"]
-        for letter in units:
-            gate, drain = unit[letter]
-            gates += [gate, gate]
-            nets += [drain, "tail"]
-        gates.append("tail")
-        nets.append("tail")
-        below = ["foldn", "foldp", "tail"] if index % 2 == 0 else ["foldp", "foldn", "tail"]
-        above = ["gp", "gn"] if index % 2 == 0 else ["gn", "gp"]
-        band = Band(y, below, above, wide=pair["w"])
-        band.add(cell, 0.0, "p", pair["w"], pair["l"], nets, gates, "tail", lvt=True)
-        pair_bands.append(band)
-        bands.append(band)
-        y = band.top + 0.7
-    ring_top = y + 0.3
-    ring_left, ring_right = -2.6, 84.6
-    ring(cell, "p", ring_left, ring_bottom, ring_right, ring_top, metal=True)
-    rect(cell, NWELL, ring_left - 0.2, ring_bottom - 0.2, ring_right + 0.2, ring_top + 0.2)
-    for band in pair_bands:
-        band.start = ring_left
-        via1(cell, ring_right - TAP_H / 2, band.bus["tail"])
-        via1(cell, ring_left + TAP_H / 2, band.bus["tail"])
-    y = ring_top + 2.0
+    # input pair: ABBA over BAAB
+    y = centroid_pair(cell, bands, y, size["xin"], {"A": ("gp", "foldn"), "B": ("gn", "foldp")},
+                      ["ABBAABBA", "BAABBAAB", "ABBAABBA", "BAABBAAB"], 84.6)
 
     # PMOS tail in two rows of 16 um fingers, tap on three sides like the cascodes
     tail = size["xtail"]
@@ -438,38 +445,9 @@ def cmfb():
     bands.append(band)
     y = band.top + 2.0
 
-    # sense pair: AB over BA in units of two fingers sharing a drain, dummies at the row ends
-    sense = size["xsense"]
-    unit = {"A": ("avg", "dump"), "B": ("vcm", "cmfb")}
-    rows = ["AB", "BA"]
-    assert sum(r.count("A") for r in rows) * 2 == sense["nf"]
-    ring_bottom = y
-    y += 1.0
-    pair_bands = []
-    for index, units in enumerate(rows):
-        nets, gates = ["tail", "tail"], ["tail"]
-        for letter in units:
-            gate, drain = unit[letter]
-            gates += [gate, gate]
-            nets += [drain, "tail"]
-        gates.append("tail")
-        nets.append("tail")
-        below = ["dump", "cmfb", "tail"] if index % 2 == 0 else ["cmfb", "dump", "tail"]
-        above = ["avg", "vcm"] if index % 2 == 0 else ["vcm", "avg"]
-        band = Band(y, below, above, wide=sense["w"])
-        band.add(cell, 0.0, "p", sense["w"], sense["l"], nets, gates, "tail", lvt=True)
-        pair_bands.append(band)
-        bands.append(band)
-        y = band.top + 0.7
-    ring_top = y + 0.3
-    ring_left, ring_right = -2.6, 18.6
-    ring(cell, "p", ring_left, ring_bottom, ring_right, ring_top, metal=True)
-    rect(cell, NWELL, ring_left - 0.2, ring_bottom - 0.2, ring_right + 0.2, ring_top + 0.2)
-    for band in pair_bands:
-        band.start = ring_left
-        via1(cell, ring_right - TAP_H / 2, band.bus["tail"])
-        via1(cell, ring_left + TAP_H / 2, band.bus["tail"])
-    y = ring_top + 2.0
+    # sense pair: AB over BA
+    y = centroid_pair(cell, bands, y, size["xsense"], {"A": ("avg", "dump"), "B": ("vcm", "cmfb")},
+                      ["AB", "BA"], 18.6)
 
     # tail, averager reset switch and its dummy in the supply well
     tail, reset = size["xtail"], size["xrst"]

@@ -27,7 +27,7 @@ This IP is the analog front end of a wearable cardiac and muscle-monitoring chip
 | inp, inn | input | Electrode inputs, AC-coupled, DC level anywhere from 0 V to VDD |
 | outp, outn | output | Differential output, common mode VDD/2, for a 10 pF load on each pin |
 | iref | input | Reference current, 1 uA into the pin |
-| en | input | Enable, active high. Each rising edge runs the reset of the summing nodes. |
+| en | input | Enable, active high. Each rising edge runs the reset of the summing nodes. With en tied to VDD the amplifier starts from linear supply ramps from 0 V in 10 us to 10 ms and from a supply that settles with a 2.2 ms time constant, because the reset runs again whenever vcm moves about 12 mV after its release. With any other supply, en should rise after the supply has settled. |
 | vdd, vss | supply | 1.7 V to 1.9 V, and ground |
 
 ## Results
