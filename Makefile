@@ -2,8 +2,8 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac tran tran10 noise cmrr idd loop_dm loop_cm ramp enable ramp_slow supply_exp watch headroom pseudores ota_open
-ELEMENTS := pseudores ota_open watch
+BENCHES := ac tran tran10 noise cmrr idd loop_dm loop_cm ramp enable headroom pseudores ota_open
+ELEMENTS := pseudores ota_open
 CORNERS := tt ss_cold ff_hot
 CORNER ?= tt
 # parallel runs for the sweeps outside CI
@@ -15,10 +15,7 @@ CROSSING_BENCHES := ota_open pseudores loop_cm enable tran
 # electrode common-mode steps after the reset, V
 STEPS := -0.6,-0.4,-0.2,0.1,0.2,0.25,0.3,0.4
 
-# linear supply ramps to full scale, s
-RAMP_TIMES := 10e-6,100e-6,1e-3,2e-3,5e-3,10e-3
-
-.PHONY: all tables netlists layout layout-png benches elements crossings steps ramps test pytest signoff clean
+.PHONY: all tables netlists layout layout-png benches elements crossings steps test pytest signoff clean
 
 all: netlists benches
 
@@ -73,17 +70,6 @@ steps:
 	  signoff sim signoff/bioamp.toml cmstep --corner $$corner --samples 0 -j $(JOBS) --at estep=$(STEPS) \
 	    --out build/steps/$$corner > build/steps/$$corner.log 2>&1 || status=1; \
 	  grep -E "^cmstep |failed|error" build/steps/$$corner.log; \
-	done; \
-	exit $$status
-
-# linear supply ramps from 10 us to 10 ms at every corner, failures included, into build/ramps
-# (RAMP_FLAGS=--schematic simulates the core from its schematic)
-ramps:
-	@mkdir -p build/ramps; status=0; for corner in $(CORNERS); do \
-	  signoff sim signoff/bioamp.toml ramp_slow --corner $$corner --at ecm=0.5 \
-	    --at ramp_time=$(RAMP_TIMES) $(RAMP_FLAGS) -j 2 --out build/ramps/$$corner \
-	    > build/ramps/$$corner.log 2>&1 || status=1; \
-	  grep -E "^ramp_slow |failed|error" build/ramps/$$corner.log; \
 	done; \
 	exit $$status
 

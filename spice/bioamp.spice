@@ -13,7 +13,7 @@ xloops inp inn outp outn iref en vdd vss gp gn gp gn cmfb cmfb vdd vbt vbt bioam
 
 * bias, reset timer
 xbias iref en vbt vbp vcp vcn vbn vcm vdd vss bias
-xreset en vbn vcm rst rstb vdd vss reset
+xreset en vbn rst rstb vdd vss reset
 
 * core
 xota gatep gaten outp outn cmfbin vbtota vbp vcp vcn vbn vddota vss ota
