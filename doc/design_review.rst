@@ -77,10 +77,10 @@ Once the first circuit met every locked row at the three corners on the schemati
      - Severity
      - Fix
      - Covered by
-   * - 14. With en tied to VDD, a linear supply ramp slower than about 3 ms to full scale released rst at 1.09 to 1.33 V, because the slope detector held the timer only for faster ramps, and left the summing nodes 173 to 329 mV under vcm at every corner (10 ms ramp). A supply settling as 1 - exp(-t/2.2 ms) left them 166 to 287 mV under. At ff_hot the DC across each pseudo-resistor cut THD from -85 to -68.6 dBc at 1 kHz. A slope threshold low enough for 10 ms held rst for 200 us or more after every ramp and moved the release into the tran bench's offset window.
+   * - 14. With en tied to VDD, a linear supply ramp slower than about 3 ms to full scale releases rst at 1.09 to 1.33 V, because the slope detector holds the timer only for faster ramps, and a 10 ms ramp leaves the summing nodes 173 to 329 mV under vcm at every corner. A supply settling as 1 - exp(-t/2.2 ms) leaves them 166 to 287 mV under. At ff_hot the DC across each pseudo-resistor cut THD from -85 to -68.6 dBc at 1 kHz.
      - serious
-     - The detector keeps its 3 ms threshold and the timer runs alongside the slope hold. A vcm watch in the reset block holds a copy of vcm from the fall of rst and runs the reset again when vcm moves about 12 mV either way (9.4 to 17.3 mV over 30 seeds at each corner), so the last rerun ends within one timer period of the end of any ramp or exponential rise.
-     - rows ``startup_supply_slow`` (10 ms ramp) and ``startup_supply_exp`` at every corner, ``watch_trip`` at every corner and ``watch_trip_mismatch`` over 30 seeds at tt, and ``make ramps`` for ramps from 10 us to 10 ms (doc/notes/aux-reset-ramp-sweep.md)
+     - Not fixed. A lower slope threshold broke the 2 ms row and the tran bench. A vcm watch that runs the reset again when vcm moves about 12 mV settled every ramp on the schematic, but with the extracted core it cost CMRR (46.8 dB in one seed), the loop_dm operating point at tt and the planted CMFB fault, so it was taken out. The pin table asks for en to rise after a slower supply has settled, and the case is listed in signoff/pending.
+     - the locked ``ramp`` rows (2 ms), and doc/notes/aux-reset-slow-supply.md
    * - 15. A 10 mVpp tone at 10 Hz read 0.6 s after a zero-phase start gave -64.4 dBc at ff_hot, where the pseudo-resistor is resistive and carries about a seventh of the feedback current. Over 30 seeds at ff_hot the worst is -48.3 dBc on the extracted core, with 27 seeds over -60 dBc. Mismatch between the halves of each pseudo-resistor unit gives a second harmonic, and the CMFB averager, whose own corner is near 110 Hz at ff_hot, lets mismatch move the output common mode by up to 225 mV at 10 Hz.
      - serious
      - Not fixed. Stacks of 12, 16 and 32 units at the same conductance left 1 to 19 seeds over -60 dBc, and 16 units broke the ss_cold operating points of the element, noise, headroom and ac benches. The row stays missed and listed in signoff/pending. A fix needs a pseudo-resistor whose even harmonics sit near -70 dBc in the mean and an averager whose corner lies well below 10 Hz at ff_hot.

@@ -27,7 +27,7 @@ This IP is the analog front end of a wearable cardiac and muscle-monitoring chip
 | inp, inn | input | Electrode inputs, AC-coupled, DC level anywhere from 0 V to VDD |
 | outp, outn | output | Differential output, common mode VDD/2, for a 10 pF load on each pin |
 | iref | input | Reference current, 1 uA into the pin |
-| en | input | Enable, active high. Each rising edge runs the reset of the summing nodes. With en tied to VDD the amplifier starts from linear supply ramps from 0 V in 10 us to 10 ms and from a supply that settles with a 2.2 ms time constant, because the reset runs again whenever vcm moves about 12 mV after its release. With any other supply, en should rise after the supply has settled. |
+| en | input | Enable, active high. Each rising edge runs the reset of the summing nodes. With en tied to VDD the amplifier starts from linear supply ramps of 2 ms or faster to full scale. With a slower or exponentially settling supply, en must rise after the supply has settled (doc/notes/aux-reset-slow-supply.md). |
 | vdd, vss | supply | 1.7 V to 1.9 V, and ground |
 
 ## Results
@@ -56,7 +56,7 @@ The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the three corners and with mismatch, holds each figure to the specification's locked limits in signoff/bioamp.limits.toml and to the project's own rows, and tries the planted faults in tests/faults/. Only a last line of SIGNOFF PASS is signed off. Today signoff/bioamp.toml ends in SIGNOFF OPEN, because the items in signoff/pending are open: the Verilog-A model with its row and its fault, the datasheet, THD at 10 Hz over mismatch at ff_hot, and THD at 1 kHz over mismatch at ff, 1.7 V, 70 C.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the three corners and with mismatch, holds each figure to the specification's locked limits in signoff/bioamp.limits.toml and to the project's own rows, and tries the planted faults in tests/faults/. Only a last line of SIGNOFF PASS is signed off. Today signoff/bioamp.toml ends in SIGNOFF OPEN, because the items in signoff/pending are open: the Verilog-A model with its row and its fault, the datasheet, THD at 10 Hz over mismatch at ff_hot, THD at 1 kHz over mismatch at ff, 1.7 V, 70 C, and start-up from supplies slower than 2 ms with en tied to VDD.
 
 The OTA and the CMFB are drawn by layout/core.py (`make layout`), and signoff/core.toml checks them: DRC in Magic and KLayout, LVS in netgen, capacitance extraction, the open-loop gain of the extracted OTA and a planted layout fault. It ends in SIGNOFF PASS. Every bench of signoff/bioamp.toml simulates these two cells from their extracted layout, and every other block from its schematic. The drawn areas, from signoff's figures in `signoff run signoff/core.toml`, are 36169 um2 for ota and 13615 um2 for cmfb. `make layout-png` draws doc/layout-ota.png and doc/layout-cmfb.png with KLayout's Python module ($PYTHON_EXE), and doc/notes/layout-core.md describes the layout and gives the figures measured on it.
 
@@ -69,7 +69,7 @@ bash .ci/run      # installs the Python packages, then runs make test
 make test         # layout, pytest, element benches at every corner, signoff run, the pending list
 ```
 
-While designing, `make` runs every bench at tt and prints their tables, `make CORNER=ss_cold` another corner, and `signoff sim signoff/bioamp.toml tran --corner tt` a single bench. Three longer sweeps run outside CI and record failures too: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, doc/notes/crossings.md), `make steps` (gain and THD after an electrode common-mode step, doc/notes/core-cm-step.md) and `make ramps` (start-up over linear supply ramps from 10 us to 10 ms). `make tables` sweeps the kit's devices into the gm/ID tables in build/gmid/, which the sizes in spice/ quote. `make netlists` types out the capacitor arrays from sizing/caparray.py.
+While designing, `make` runs every bench at tt and prints their tables, `make CORNER=ss_cold` another corner, and `signoff sim signoff/bioamp.toml tran --corner tt` a single bench. Three longer sweeps run outside CI and record failures too: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, doc/notes/crossings.md), `make steps` (gain and THD after an electrode common-mode step, doc/notes/core-cm-step.md)  `make tables` sweeps the kit's devices into the gm/ID tables in build/gmid/, which the sizes in spice/ quote. `make netlists` types out the capacitor arrays from sizing/caparray.py.
 
 | Folder | Contents |
 |---|---|
