@@ -87,11 +87,11 @@ Once the first circuit met every locked row at the three corners on the schemati
      - ``tran10`` rows ``thd_10hz`` (every corner) and ``thd_10hz_mismatch`` (30 seeds at ff_hot), doc/notes/aux-pseudores-10hz-mismatch.md and doc/notes/core-averager-10hz.md
    * - 16. An electrode common-mode step after the reset reaches the OTA gates almost whole and stays there for minutes. At ss_cold +0.3 V left 3 dB of gain until en toggled, and the tail margin was 16.6 mV in the worst of 30 samples.
      - moderate
-     - The tail is 24 fingers of W 16 um, L 8 um, a 3:1 copy of an eight-finger reference at 4 uA, so it stays in saturation up to a rise of about 80 mV at ss_cold. The worst tail margin of 30 samples at ss_cold is 55.4 mV on the schematic. The largest step of each sign that keeps the gain and THD rows is recorded for each corner.
+     - The tail is 24 fingers of W 16 um, L 8 um, a 3:1 copy of an eight-finger reference at 4 uA, so it stays in saturation up to a rise of about 80 mV at ss_cold. The worst tail margin of 30 samples at ss_cold is 55.4 mV on the schematic and 55.5 mV with the OTA and CMFB extracted. The largest step of each sign that keeps the gain and THD rows is recorded for each corner.
      - ``headroom`` over 30 samples at ss_cold, and ``make steps`` (doc/notes/core-cm-step.md)
    * - 17. The tail and the sinks are mirrored from different lines, so their mismatch is carried by the CMFB pair. Over 30 seeds at tt the output common mode sat up to 10.6 mV from VDD/2, and the reset left up to 24.7 mV of differential offset because the averager's two reset switches shorted the outputs during the reset.
      - moderate
-     - The averager is reset from outp alone, with a dummy on outn. The tail reference runs at 4 uA with eight fingers, and the two diodes that make vcm have six times the area. Over 30 seeds at tt the common-mode error is at most 7.2 mV and the offset at most 1.0 mV on the schematic.
+     - The averager is reset from outp alone, with a dummy on outn. The tail reference runs at 4 uA with eight fingers, and the two diodes that make vcm have six times the area. Over 30 seeds at tt the common-mode error is at most 7.2 mV and the offset at most 1.0 mV on the schematic, and 5.5 mV and 1.3 mV with the OTA and CMFB extracted (``signoff run signoff/bioamp.toml``).
      - rows ``cm_error``, ``reset_offset``, ``gain_mismatch`` and ``thd_mismatch`` over 30 seeds at tt, from ``tran`` and its ``bioamp.offset`` post
    * - 18. An extracted netlist is flat and renumbered, so the headroom bench's device probe on the tail has nothing to name and every point fails.
      - serious

@@ -32,27 +32,36 @@ This IP is the analog front end of a wearable cardiac and muscle-monitoring chip
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire loads, no layout yet), from the run `signoff run signoff/bioamp.toml` of 2026-12-25 on this revision, read from its build/signoff/bioamp/spec/values.csv. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C). Rows with mismatch use 30 fixed seeds.
+The figures below are signoff's own table from the run `signoff run signoff/bioamp.toml` of 2026-12-25 at 15:52 UTC, on the design of this revision. The OTA and the CMFB are simulated from their extracted layout (capacitance only) and every other block from its schematic with estimated wire loads between blocks, which signoff's table calls "on the schematic" because part of the circuit is still schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C). Rows with mismatch use 30 fixed seeds. The last five rows are the project's own.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
+| Row | Limit | Worst | Where | Range | Bench |
 |---|---|---|---|---|---|
-| Gain, 10 mVpp at 1 kHz, transient (dB) | 39.5 to 40.5 | 39.91 | 39.91 | 39.89 | tran |
-| Midband gain at 1 kHz (dB) | 39.5 to 40.5 | 39.90 | 39.93 | 39.89 | ac |
-| Upper -3 dB corner (kHz) | at least 5 | 11.1 | 11.9 | 10.1 | ac |
-| THD, 10 mVpp at 1 kHz (dBc) | at most -60 | -89.6 | -90.7 | -85.0 | tran |
-| Input noise, 10 Hz to 5 kHz (uVrms) | at most 6 | 3.66 | 3.20 | 4.37 | noise |
-| CMRR at 50 Hz, worst of 30 samples (dB) | at least 50 | 59.1 | | | cmrr |
-| Supply current, iref included (uA) | at most 60 | 21.6 | | | idd |
-| Tail margin, worst of 30 samples (mV) | at least 0 | | 16.6 | | headroom |
-| Differential loop phase margin (deg) | at least 55 | 90.6 | 90.9 | 90.5 | loop_dm |
-| Common-mode loop phase margin (deg) | at least 55 | 76.6 | 76.1 | 76.3 | loop_cm |
-| Settling after a 2 ms supply ramp, worst electrode level (us) | at most 500 | 95 | 123 | 77 | ramp |
-| Settling after enable, worst electrode level (us) | at most 200 | 73 | 81 | 67 | enable |
-| High-pass corner (Hz), stretch | at most 1 | 0.012 | | | ac |
+| Gain, 10 mVpp at 1 kHz, transient, tt alone (dB) | 39.5 to 40.5 | 39.90 | tt | | tran |
+| Gain, 10 mVpp at 1 kHz, transient (dB) | 39.5 to 40.5 | 39.89 | ff_hot | 39.89 to 39.91 | tran |
+| Midband gain at 1 kHz (dB) | 39.5 to 40.5 | 39.88 | ff_hot | 39.88 to 39.92 | ac |
+| Upper -3 dB corner (kHz) | at least 5 | 9.79 | ff_hot | 9.79 to 11.50 | ac |
+| THD, 10 mVpp at 1 kHz (dBc) | at most -60 | -85.2 | ff_hot | -89.8 to -85.2 | tran |
+| Input noise, 10 Hz to 5 kHz (uVrms) | at most 6 | 4.41 | ff_hot | 3.24 to 4.41 | noise |
+| CMRR at 50 Hz, worst of 30 seeds at tt (dB) | at least 50 | 59.5 | tt seed 4 | 59.5 to 71.4 | cmrr |
+| Supply current at tt, iref included (uA) | at most 60 | 24.4 | tt | | idd |
+| Tail margin, worst of 30 seeds at ss_cold (mV) | at least 0 | 55.5 | ss_cold seed 18 | 55.5 to 73.8 | headroom |
+| Differential loop phase margin (deg) | at least 55 | 90.4 | ff_hot | 90.4 to 90.7 | loop_dm |
+| Common-mode loop phase margin (deg) | at least 55 | 74.6 | ss_cold | 74.6 to 76.3 | loop_cm |
+| Settling after a 2 ms supply ramp, electrodes at 0, VDD/2, VDD (us) | at most 500 | 122 | ss_cold, VDD | 77 to 122 | ramp |
+| Settling after enable, electrodes at 0, VDD/2, VDD (us) | at most 200 | 84 | ss_cold, VDD/2 | 69 to 84 | enable |
+| High-pass corner at tt (Hz), stretch | at most 1 | 0.012 | tt | | ac |
 | Model THD against transistors (dB) | at most 3 | not built | | | model |
 | Dynamic range on the model (dB), stretch | at least 66 | not built | | | model |
+| THD at 1 kHz, worst of 30 seeds at tt (dBc) | at most -60 | -77.6 | tt seed 15 | -94.1 to -77.6 | tran |
+| Gain at 1 kHz, worst of 30 seeds at tt (dB) | 39.5 to 40.5 | 39.90 | tt seed 20 | 39.90 to 39.91 | tran |
+| Differential offset after the reset, worst of 30 seeds at tt (mV) | at most 20 | 1.30 | tt seed 21 | 0.01 to 1.30 | tran |
+| Output common mode against VDD/2, worst of 30 seeds at tt (mV) | at most 10 | 5.48 | tt seed 10 | 0.07 to 5.48 | tran |
+| THD, 10 mVpp at 10 Hz (dBc) | at most -60 | -64.4 | ff_hot | -93.2 to -64.4 | tran10 |
+| THD at 10 Hz, worst of 30 seeds at ff_hot (dBc) | at most -60 | **-48.3, missed** | ff_hot seed 17 | -61.6 to -48.3 | tran10 |
 
-The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch at each summing node, referred through Cin, to what ngspice reports, because ngspice's BSIM4 gives those devices far less noise than that at zero bias. At ss_cold Newton's method finds no operating point for the pseudo-resistors, so the small-signal benches there start from 500 us of start-up transient, which leaves the stacks' inner nodes unsettled. The noise bench's amplifier deck starts that way at every corner, and its pseudo-resistor term comes from a separate replica deck. The gain, bandwidth, phase margins and noise hardly depend on them, but the high-pass corner does, so it is printed at every corner and judged at tt only, as the specification sets it.
+The THD row at 10 Hz over mismatch is missed and listed in signoff/pending, with start-up from supplies slower than 2 ms with en tied to VDD and THD at 1 kHz over mismatch at the crossing ff, 1.7 V, 70 C (doc/notes/crossings.md). The drawn core alone, in `signoff run signoff/core.toml`, gives an open-loop gain of 93.17, 93.13 and 91.44 dB at tt, ss_cold and ff_hot.
+
+The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch at each summing node, referred through Cin, to what ngspice reports, because ngspice's BSIM4 gives those devices far less noise than that at zero bias. At ss_cold Newton's method finds no operating point for the pseudo-resistors, so the small-signal benches there start from 500 us of start-up transient, which leaves the stacks' inner nodes unsettled. The noise bench's amplifier deck starts that way at every corner, and its pseudo-resistor term comes from a separate replica deck. The gain, bandwidth, phase margins and noise hardly depend on them, but the high-pass corner does, so it is printed at every corner and judged at tt only, as the specification sets it. The headroom bench reads the tail current from the OTA's own supply current, with the tail on and with its gate at VDD (doc/notes/meas-headroom-supply.md).
 
 ## Sign-off
 
@@ -69,7 +78,7 @@ bash .ci/run      # installs the Python packages, then runs make test
 make test         # layout, pytest, element benches at every corner, signoff run, the pending list
 ```
 
-While designing, `make` runs every bench at tt and prints their tables, `make CORNER=ss_cold` another corner, and `signoff sim signoff/bioamp.toml tran --corner tt` a single bench. Three longer sweeps run outside CI and record failures too: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, doc/notes/crossings.md), `make steps` (gain and THD after an electrode common-mode step, doc/notes/core-cm-step.md)  `make tables` sweeps the kit's devices into the gm/ID tables in build/gmid/, which the sizes in spice/ quote. `make netlists` types out the capacitor arrays from sizing/caparray.py.
+While designing, `make` runs every bench at tt and prints their tables, `make CORNER=ss_cold` another corner, and `signoff sim signoff/bioamp.toml tran --corner tt` a single bench. Two longer sweeps run outside CI and record failures too: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, doc/notes/crossings.md), `make steps` (gain and THD after an electrode common-mode step, doc/notes/core-cm-step.md). `make tables` sweeps the kit's devices into the gm/ID tables in build/gmid/, which the sizes in spice/ quote. `make netlists` types out the capacitor arrays from sizing/caparray.py.
 
 | Folder | Contents |
 |---|---|
