@@ -15,9 +15,9 @@ CROSSING_BENCHES := ota_open pseudores loop_cm enable tran
 # electrode common-mode steps after the reset, V
 STEPS := -0.6,-0.4,-0.2,0.1,0.2,0.25,0.3,0.4
 
-.PHONY: all tables netlists layout layout-png benches elements crossings steps test pytest signoff clean
+.PHONY: all tables netlists layout layout-png model records benches elements crossings steps test pytest signoff clean
 
-all: netlists benches
+all: netlists layout model benches
 
 tables:
 	$(PYTHON) sizing/gmid.py --out build/gmid
@@ -28,6 +28,13 @@ netlists:
 # OTA and CMFB core cells, drawn by script
 layout:
 	$(PYTHON) layout/core.py --out build/gds
+
+# behavioural model, loaded by every simulation through signoff's [spice] osdi
+model: build/model/bioamp.osdi
+
+build/model/bioamp.osdi: model/bioamp.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # pictures for the documentation, committed with their generator
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -64,6 +71,13 @@ crossings:
 	cat build/crossings/summary.txt; \
 	exit $$status
 
+# model records with their transistor points, at every corner, into build/records
+records: layout model
+	@mkdir -p build/records
+	signoff sim signoff/bioamp.toml records --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
+	  --out build/records > build/records/run.log 2>&1; status=$$?; \
+	grep -E "^records |failed|error" build/records/run.log; exit $$status
+
 # gain and THD at 1 kHz after an electrode common-mode step, at every corner, into build/steps
 steps:
 	@mkdir -p build/steps; status=0; for corner in $(CORNERS); do \
@@ -83,7 +97,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: netlists layout pytest elements signoff
+test: netlists layout model pytest elements signoff
 
 clean:
 	rm -rf build

@@ -20,11 +20,20 @@ def environment(name):
 
 
 def setup():
-    """(folder, header, netlist) from signoff, with the folder's .spiceinit written."""
+    """(folder, header, netlist) from signoff, with the folder's .spiceinit written.
+
+    The compiled Verilog-A models that the configuration names are loaded by signoff's own start-up
+    file, so its osdi lines are carried into the folder's.
+    """
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    models = []
+    userinit = os.environ.get("SPICE_USERINIT_DIR")
+    if userinit and (Path(userinit) / ".spiceinit").is_file():
+        models = [line for line in (Path(userinit) / ".spiceinit").read_text().splitlines()
+                  if line.startswith("osdi ")]
+    (folder / ".spiceinit").write_text(SPICEINIT + "".join(line + "\n" for line in models))
     return folder, header, netlist
 
 

@@ -122,6 +122,19 @@ def half_supply_crossing(time, signal, vdd):
     return time[i] + (time[i + 1] - time[i]) * (-offset[i]) / (offset[i + 1] - offset[i])
 
 
+def recovery_time(time, vd, start, band):
+    """Time from start until |vd| stays within band; the record must end inside it."""
+    time, vd = np.asarray(time, dtype=float), np.asarray(vd, dtype=float)
+    if len(time) != len(vd) or len(time) < 2 or not np.all(np.isfinite(vd)):
+        raise MeasurementError("the step record is garbled")
+    outside = np.nonzero(np.abs(vd) > band)[0]
+    if len(outside) == 0:
+        raise MeasurementError("the output never left the recovery band, so the step did not overload it")
+    if outside[-1] == len(vd) - 1:
+        raise MeasurementError(f"the output is still {vd[-1]:.3g} V at the end of the record")
+    return float(time[outside[-1] + 1] - start)
+
+
 def main(argv=None):
     options = parser(PROGRAM, "Start-up settle time of the amplifier.")
     options.add_argument("--file", default="settle.txt", help="wrdata file in the run folder")

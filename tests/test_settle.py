@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from bioamp import MeasurementError
-from bioamp.settle import main, settle_time
+from bioamp.settle import main, recovery_time, settle_time
 
 T0 = 100e-6
 STOP = 1e-3
@@ -207,3 +207,18 @@ def test_reset_column_of_another_length_fails():
     columns = record()
     with pytest.raises(MeasurementError, match="differ in length"):
         measure(columns, rst=np.zeros(len(columns["time"]) - 1))
+
+
+def test_recovery_time_of_a_decaying_overload():
+    time = np.linspace(0, 10, 10001)
+    vd = np.where(time < 1, 0.0, 1.2 * np.exp(-(time - 1) / 0.5))
+    # 1.2 exp(-t / 0.5) falls to 10 mV at t = 0.5 ln 120
+    assert recovery_time(time, vd, 1.0, 0.01) == pytest.approx(0.5 * np.log(120), abs=2e-3)
+
+
+def test_recovery_time_needs_a_recovered_end():
+    time = np.linspace(0, 1, 101)
+    with pytest.raises(MeasurementError):
+        recovery_time(time, np.ones_like(time), 0.0, 0.01)
+    with pytest.raises(MeasurementError):
+        recovery_time(time, np.zeros_like(time), 0.0, 0.01)
