@@ -27,5 +27,13 @@ meas ac gain_db find gain at=1k
 let corner = gain_db - 3
 meas ac f_high_hz when gain=corner fall=last
 meas ac f_low_hz when gain=corner rise=1
+
+* Response for the plots. numdgt is set only after the measures, so the printed figures keep
+* their format.
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+let differential = v(outp) - v(outn)
+wrdata ac.txt differential
 .endc
 .end

@@ -72,7 +72,7 @@ def main():
         return 1
     return noise.main(["--dir", str(folder), "--file", joined.name,
                        "--conductance-column", "g_sum", "--capacitance-column", "c_in",
-                       "--sources", "2"])
+                       "--sources", "2", "--density-file", "density.txt"])
 
 
 if __name__ == "__main__":

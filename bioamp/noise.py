@@ -128,6 +128,16 @@ def figure_from_file(path, name):
     return value
 
 
+def write_density(path, frequency, total, simulated=None):
+    """A wrdata-style table of the density: frequency, total and, with a correction, ngspice's part."""
+    columns = {"frequency": frequency, "density": total}
+    if simulated is not None:
+        columns["density_ngspice"] = simulated
+    rows = [" " + " ".join(columns)]
+    rows += [" " + " ".join(f"{value:.15e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def main(argv=None):
     options = parser(PROGRAM, "Input-referred noise integrated over a band.")
     options.add_argument("--file", default="noise.txt", help="wrdata file in the run folder")
@@ -149,6 +159,9 @@ def main(argv=None):
     options.add_argument("--sources", type=int, help="how many such nodes add their noise")
     options.add_argument("--temperature", type=float, default=None,
                          help="deg C (default: $SIGNOFF_TEMP)")
+    options.add_argument("--density-file", metavar="FILE",
+                         help="also write the input-referred density, V/sqrt(Hz), to FILE "
+                              "in the run folder")
     arguments = options.parse_args(argv)
 
     correcting = (arguments.conductance is not None or arguments.conductance_from
@@ -165,6 +178,8 @@ def main(argv=None):
         density = table.real(arguments.density)
         simulated = integrated_uvrms(frequency, density, arguments.f_low, arguments.f_high)
         if not correcting:
+            if arguments.density_file:
+                write_density(data_path(arguments, arguments.density_file), frequency, density)
             return {"vn_uvrms": simulated}
 
         if arguments.conductance_column:
@@ -196,6 +211,9 @@ def main(argv=None):
         extra = referred_current_psd(frequency, current, farads)
         added = math.sqrt(band_power(frequency, extra, arguments.f_low, arguments.f_high)) * 1e6
         total = integrated_uvrms(frequency, density, arguments.f_low, arguments.f_high, extra)
+        if arguments.density_file:
+            write_density(data_path(arguments, arguments.density_file), frequency,
+                          np.sqrt(density ** 2 + extra), density)
         return {"vn_uvrms": total, "vn_simulated_uvrms": simulated, "vn_added_uvrms": added}
 
     return run(PROGRAM, body)

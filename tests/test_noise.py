@@ -6,6 +6,7 @@ import pytest
 from bioamp import MeasurementError
 from bioamp.noise import (BOLTZMANN, band_power, integrated_uvrms, main,
                           referred_current_psd, thermal_current_psd)
+from bioamp.waveform import read_wrdata
 
 # Ten points a decade from 1 Hz to 100 kHz, and a grid whose points miss both band edges.
 GRID = np.logspace(0, 5, 51)
@@ -215,3 +216,34 @@ def test_cli_bad_capacitance_column_fails(wrdata, capsys):
     assert main(["--dir", str(path.parent), "--conductance-column", "g_sum",
                  "--capacitance-column", "c_in", "--sources", "2", "--temperature", "27"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_cli_density_file_holds_the_total(wrdata, capsys):
+    path = noise_file(wrdata)
+    conductance, capacitance = 2e-15, 20e-12
+    assert main(["--dir", str(path.parent), "--conductance", str(conductance),
+                 "--capacitance", str(capacitance), "--sources", "2", "--temperature", "70",
+                 "--density-file", "density.txt"]) == 0
+    with_file = capsys.readouterr().out
+    assert main(["--dir", str(path.parent), "--conductance", str(conductance),
+                 "--capacitance", str(capacitance), "--sources", "2", "--temperature", "70"]) == 0
+    assert capsys.readouterr().out == with_file
+
+    table = read_wrdata(path.parent / "density.txt")
+    added = 2 * 4 * BOLTZMANN * 343.15 * conductance / (2 * math.pi * GRID * capacitance) ** 2
+    assert np.allclose(table.real("frequency"), GRID, rtol=1e-12)
+    assert np.allclose(table.real("density"), np.sqrt(25e-16 + added), rtol=1e-9)
+    assert np.allclose(table.real("density_ngspice"), 5e-8, rtol=1e-9)
+
+
+def test_cli_density_file_without_correction(wrdata, capsys):
+    path = noise_file(wrdata, density=7e-8)
+    assert main(["--dir", str(path.parent), "--density-file", "plain.txt"]) == 0
+    table = read_wrdata(path.parent / "plain.txt")
+    assert table.names == ["frequency", "density"]
+    assert np.allclose(table.real("density"), 7e-8, rtol=1e-9)
+
+
+def test_cli_failure_writes_no_density_file(tmp_path, capsys):
+    assert main(["--dir", str(tmp_path), "--density-file", "density.txt"]) == 1
+    assert not (tmp_path / "density.txt").exists()
