@@ -15,7 +15,7 @@ CROSSING_BENCHES := ota_open pseudores loop_cm enable tran
 # electrode common-mode steps after the reset, V
 STEPS := -0.6,-0.4,-0.2,0.1,0.2,0.25,0.3,0.4
 
-.PHONY: all tables netlists layout layout-png benches elements crossings steps test pytest signoff clean
+.PHONY: all tables netlists layout layout-png plots benches elements crossings steps test pytest signoff clean
 
 all: netlists benches
 
@@ -33,6 +33,12 @@ layout:
 PYTHON_EXE ?= /opt/eda/bin/python3
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py --gds build/gds --out doc
+
+# datasheet curves from the run folders of the last whole signoff run, or from
+# signoff sim --out folders (RUNS=build/plots-runs)
+RUNS ?= build/signoff/bioamp/spec
+plots: layout-png
+	$(PYTHON) -m bioamp.plots --runs $(RUNS) --out doc/plots
 
 # one corner, every bench, then the table that signoff leaves
 benches:
