@@ -43,9 +43,11 @@ layout-png: layout
 
 # datasheet curves from the run folders of the last whole signoff run, or from
 # signoff sim --out folders (RUNS=build/plots-runs)
+# and the model records of make records
 RUNS ?= build/signoff/bioamp/spec
+RECORDS ?= build/records
 plots: layout-png
-	$(PYTHON) -m bioamp.plots --runs $(RUNS) --out doc/plots
+	$(PYTHON) -m bioamp.plots --runs $(RUNS) --records $(RECORDS) --out doc/plots
 
 # one corner, every bench, then the table that signoff leaves
 benches:
@@ -79,10 +81,9 @@ crossings:
 
 # model records with their transistor points, at every corner, into build/records
 records: layout model
-	@mkdir -p build/records
-	signoff sim signoff/bioamp.toml records --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
-	  --out build/records > build/records/run.log 2>&1; status=$$?; \
-	grep -E "^records |failed|error" build/records/run.log; exit $$status
+	@rm -rf build/records; signoff sim signoff/bioamp.toml records --corner tt,ss_cold,ff_hot --samples 0 \
+	  -j $(JOBS) --out build/records > build/records.log 2>&1; status=$$?; \
+	grep -E "^records |failed|error" build/records.log; exit $$status
 
 # gain and THD at 1 kHz after an electrode common-mode step, at every corner, into build/steps
 steps:

@@ -7,8 +7,8 @@ alone is swept in amplitude to 1% THD for the dynamic range.
 """
 
 import argparse
+import itertools
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -82,6 +82,7 @@ def characterise(folder, header, netlist):
     pseudores = simulate(folder, "model_pseudores", deck_text("model_pseudores.sp", cells))
     caps = simulate(folder, "model_caps", deck_text("model_caps.sp", cells))
     reset = simulate(folder, "model_reset", deck_text("model_reset.sp", cells))
+    simulate(folder, "model_held", deck_text("model_held.sp", cells))
     wires = wiring()
 
     transfer = read_wrdata(folder / "ota_gm.txt")
@@ -100,6 +101,18 @@ def characterise(folder, header, netlist):
     current = current - leak["i0"] * fit.np.tanh(vd / 2 / leak["v0"])
     output = fit.fit_output_conductance(vd[region], current[region], inner=min(0.6, 0.75 * reach))
     print(f"sweep_reach_v = {reach:.4g}")
+
+    # The cubic term at the tone's swing comes from the held outputs at 1 kHz, with the averager's
+    # leak and the swing limit taken out.
+    def known(v):
+        return (leak["i0"] * fit.np.tanh(v / 2 / leak["v0"])
+                + output["clip_i"] * fit.np.sinh(fit.np.clip(v / 2 / output["clip_v"], -700, 700)))
+
+    held = read_wrdata(folder / "ota_held.txt")
+    cubic, quadrature = fit.tone_cubic(held.scale, held.real("vd"), held.real("istage"), FREQUENCY, 2e-3, known)
+    print(f"gout3_dc = {output['g3']:.4g}")
+    print(f"gout3_tone = {cubic:.4g}")
+    print(f"quadrature_share = {quadrature:.3g}")
 
     gain = read_wrdata(folder / "ota_ac.txt")
     response = gain.complex("gain")
@@ -131,7 +144,7 @@ def characterise(folder, header, netlist):
         "sharpness": stage["sharpness"],
         "fpole": fit.second_pole(frequency, response),
         "gout1": output["g1"],
-        "gout3": output["g3"],
+        "gout3": cubic,
         "clip_i": output["clip_i"],
         "clip_v": output["clip_v"],
         "cout": cout + wires["cout"],
@@ -197,6 +210,7 @@ def main():
         parameters = characterise(folder, header, netlist)
         card = model_card(parameters)
         (folder / "model.lib").write_text(card + "\n")
+        # open-loop gain of the fitted transconductor and output stage, without the averager's leak
         print(f"a0_db = {20 * math.log10(parameters['gm'] / parameters['gout1']):.6g}")
         print(f"gm_us = {parameters['gm'] * 1e6:.6g}")
         sys.stdout.flush()
@@ -211,7 +225,7 @@ def main():
 
         noise = simulate(folder, "model_noise", deck_text("model_noise.sp", extra=model_header() + [card]))
         noise_uvrms = printed(noise, "vn_model_uvrms")
-        runs = iter(range(1000))
+        runs = itertools.count()
         onset = fit.crossing_amplitude(
             lambda amplitude: model_tone(folder, card, f"model_sweep{next(runs)}", amplitude)["thd_dbc"],
             AMPLITUDE, 0.1, -40.0)

@@ -44,9 +44,10 @@ def _linear(columns, target, weights):
     return solution, float(residual @ residual)
 
 
-def _relative_weights(values):
+def _relative_weights(values, floor=1e-3):
+    """1/|value|, with a floor at a share of the largest, so points near zero do not dominate."""
     scale = np.abs(values)
-    floor = 1e-3 * np.max(scale)
+    floor = floor * np.max(scale)
     if floor == 0:
         raise MeasurementError("the sweep's response is zero everywhere")
     return 1 / np.maximum(scale, floor)
@@ -107,8 +108,9 @@ def fit_tanh(voltage, current):
     The even part (well leakage, body effect) adds to the common mode in a differential circuit,
     so it is left out.
     """
+    # The floor keeps the points nearest zero, where a slow sine's record is noisiest, from deciding v0.
     voltage, current = odd_part(voltage, current)
-    weights = _relative_weights(current)
+    weights = _relative_weights(current, floor=0.1)
     span = np.max(voltage)
 
     def solve(log_v0):
@@ -211,6 +213,33 @@ def fit_output_conductance(vd, current, inner=0.6, rounds=4):
     if g1 <= 0:
         raise MeasurementError(f"the output conductance is {g1:.3g} S, not positive")
     return {"g1": float(g1), "g3": float(g3), "clip_i": clip_i, "clip_v": math.exp(log_clip_v)}
+
+
+def tone_cubic(time, voltage, current, frequency, start, known=None):
+    """Cubic coefficient whose in-phase third harmonic matches that of current under the voltage tone.
+
+    known(voltage) is the current of the parts fitted elsewhere, whose third harmonic is taken out
+    first. The quadrature part, from nonlinear capacitance, is left out and returned as a share.
+    """
+    time, voltage, current = _checked(time, voltage, current, least=20)
+    periods = int(math.floor((time[-1] - start) * frequency + 1e-9))
+    if periods < 1:
+        raise MeasurementError("the record holds no whole period after its start")
+    points = 256 * periods
+    grid = start + periods / frequency * np.arange(points) / points
+    v = np.interp(grid, time, voltage)
+    i = np.interp(grid, time, current)
+    if known is not None:
+        i = i - known(v)
+
+    def third(values):
+        return np.fft.rfft(values)[3 * periods]
+
+    reference = third(v ** 3)
+    if abs(reference) == 0:
+        raise MeasurementError("the voltage tone is zero")
+    ratio = third(i) / reference
+    return float(ratio.real), float(abs(ratio.imag) / abs(ratio))
 
 
 # noise and poles

@@ -236,11 +236,99 @@ def enable_curve(runs):
     return startup_figure(runs, "enable", "Start-up after enable", "us")
 
 
+def read_records(folder, name):
+    """Columns of a table that bench/records.py writes: a header line of names, then numbers."""
+    path = Path(folder) / name
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names) or len(rows) < 2:
+        raise MeasurementError(f"{path}: expected rows of {len(names)} numbers under {' '.join(names)}")
+    return {name: rows[:, k] for k, name in enumerate(names)}
+
+
+def needed(records):
+    if records is None:
+        raise MeasurementError("no records folder was given (--records)")
+    return records
+
+
+def thd_figure(records, table, column, label, logx, title):
+    records = needed(records)
+    tables = {corner: read_records(records.folder("records", corner), table) for corner in CORNERS}
+    source = records.source("records")
+
+    figure = Figure(figsize=SIZE)
+    axes = figure.subplots()
+    for corner, data in tables.items():
+        model = np.isfinite(data["model_dbc"])
+        points = np.isfinite(data["transistors_dbc"])
+        axes.plot(data[column][model], data["model_dbc"][model], color=COLORS[corner],
+                  label=f"{records.label(corner)}, model")
+        axes.plot(data[column][points], data["transistors_dbc"][points], "o", color=COLORS[corner],
+                  markerfacecolor="none", label=f"{corner}, transistors")
+    if logx:
+        axes.set_xscale("log")
+    axes.axhline(-40, color="gray", linestyle=":", linewidth=1)
+    axes.set_xlabel(label)
+    axes.set_ylabel("THD (dBc)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    axes.set_title(title)
+    caption(figure, "Lines: Verilog-A model fitted at each corner. Circles: transistors, " + source + ".",
+            "Tone raised over a quarter period (bench records); the dotted line is 1% THD.")
+    return figure
+
+
+def thd_amplitude_curve(runs, records):
+    return thd_figure(records, "thd_amplitude.txt", "amplitude_mvpp", "Differential input (mVpp)", True,
+                      "THD against input amplitude at 1 kHz")
+
+
+def thd_frequency_curve(runs, records):
+    return thd_figure(records, "thd_frequency.txt", "frequency_hz", "Frequency (Hz)", True,
+                      "THD against frequency at 10 mVpp")
+
+
+def recovery_curve(runs, records):
+    records = needed(records)
+    figure = Figure(figsize=SIZE)
+    axes = figure.subplots()
+    for corner in CORNERS:
+        folder = records.folder("records", corner)
+        model = read_wrdata(folder / "step_model.txt")
+        time = model.scale - 1e-3
+        keep = time > 0
+        axes.semilogx(time[keep], model.real("vd")[keep], color=COLORS[corner],
+                      label=f"{records.label(corner)}, model")
+        if (folder / "step_transistors.txt").is_file():
+            transistors = read_wrdata(folder / "step_transistors.txt")
+            time = transistors.scale - 1e-3
+            keep = time > 0
+            axes.semilogx(time[keep], transistors.real("vd")[keep], color=COLORS[corner], linestyle="--",
+                          label=f"{corner}, transistors")
+    axes.set_xlabel("Time after the step (s)")
+    axes.set_ylabel("outp - outn (V)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    axes.set_title("Recovery from a 100 mV differential electrode step")
+    caption(figure, "Model fitted at each corner; transistors (" + records.source("records") + ") where run.")
+    return figure
+
+
 CURVES = {
-    "gain": gain_curve,
-    "noise": noise_curve,
-    "startup-ramp": ramp_curve,
-    "startup-enable": enable_curve,
+    "gain": lambda runs, records: gain_curve(runs),
+    "noise": lambda runs, records: noise_curve(runs),
+    "startup-ramp": lambda runs, records: ramp_curve(runs),
+    "startup-enable": lambda runs, records: enable_curve(runs),
+    "thd-amplitude": thd_amplitude_curve,
+    "thd-frequency": thd_frequency_curve,
+    "recovery": recovery_curve,
 }
 
 
@@ -249,6 +337,7 @@ def main(argv=None):
     options.add_argument("--runs", required=True,
                          help="signoff's spec folder, a signoff sim --out folder, or a folder of those")
     options.add_argument("--out", required=True, help="folder for the PNG files")
+    options.add_argument("--records", help="the signoff sim --out folder of bench records, for the model's curves")
     options.add_argument("--config", default="signoff/bioamp.limits.toml",
                          help="configuration that names the corners")
     options.add_argument("--only", action="append", choices=sorted(CURVES),
@@ -257,6 +346,7 @@ def main(argv=None):
 
     try:
         runs = Runs(arguments.runs, arguments.config)
+        records = Runs(arguments.records, arguments.config) if arguments.records else None
     except MeasurementError as error:
         print(f"{PROGRAM}: error: {error}", file=sys.stderr)
         return 1
@@ -266,7 +356,7 @@ def main(argv=None):
     failed = []
     for name in arguments.only or CURVES:
         try:
-            figure = CURVES[name](runs)
+            figure = CURVES[name](runs, records)
             path = out / f"{name}.png"
             figure.savefig(path, dpi=DPI, metadata={"Software": None})
             print(f"{PROGRAM}: wrote {path}")

@@ -153,3 +153,21 @@ def test_converged_region_needs_its_centre():
     vd[100] = 0.5
     with pytest.raises(MeasurementError):
         fit.converged_region(vdiff, vd, vid)
+
+
+def test_tone_cubic_recovers_the_cubic_beside_a_capacitor_and_a_known_part():
+    time = np.linspace(0, 6e-3, 30001)
+    voltage = 0.5 * np.sin(2 * math.pi * 1e3 * time)
+    known = lambda v: 4e-11 * np.tanh(v / 0.2)  # noqa: E731
+    current = 1e-9 * voltage + 2e-10 * voltage ** 3 + 3e-13 * np.gradient(voltage, time) + known(voltage)
+    cubic, quadrature = fit.tone_cubic(time, voltage, current, 1e3, 2e-3, known)
+    assert cubic == pytest.approx(2e-10, rel=1e-3)
+    assert quadrature < 1e-3
+    wrong, _ = fit.tone_cubic(time, voltage, current, 1e3, 2e-3)
+    assert abs(wrong - 2e-10) > 0.1 * 2e-10
+
+
+def test_tone_cubic_needs_a_whole_period():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasurementError):
+        fit.tone_cubic(time, np.sin(time), np.sin(time), 1e3, 0.5e-3)

@@ -24,6 +24,39 @@ def every_corner(tmp_path):
     return runs
 
 
+def made_up_records(tmp_path):
+    """A records run at every corner, with a model line and a transistor point in each table."""
+    cells = (CASES / "ac" / "tt" / "cells.spice").read_text()
+    for corner in CORNERS:
+        folder = tmp_path / "records" / "spec" / "records" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(cells)
+        (folder / "thd_amplitude.txt").write_text(
+            "amplitude_mvpp model_dbc transistors_dbc\n1 -100 nan\n10 -90 nan\n40 -30 nan\n10 nan -91\n")
+        (folder / "thd_frequency.txt").write_text(
+            "frequency_hz model_dbc transistors_dbc\n10 -60 nan\n1000 -90 nan\n1000 nan -91\n")
+        time = np.linspace(0, 2, 201)
+        vd = np.where(time < 1e-3, 0, np.exp(-time))
+        (folder / "step_model.txt").write_text(
+            " time vd\n" + "".join(f" {a:.6e} {b:.6e}\n" for a, b in zip(time, vd)))
+    return tmp_path / "records"
+
+
+def test_records_need_their_folder(tmp_path, capsys):
+    runs = every_corner(tmp_path)
+    out = tmp_path / "plots"
+    assert main(["--runs", str(runs), "--out", str(out), "--config", str(CONFIG), "--only", "thd-amplitude"]) == 1
+    assert "no records folder" in capsys.readouterr().err
+
+
+def test_garbled_record_table_fails(tmp_path, capsys):
+    records = made_up_records(tmp_path)
+    (records / "spec" / "records" / "tt" / "thd_frequency.txt").write_text("frequency_hz model_dbc\n10 x\n")
+    assert main(["--runs", str(every_corner(tmp_path)), "--records", str(records), "--out", str(tmp_path / "p"),
+                 "--config", str(CONFIG), "--only", "thd-frequency"]) == 1
+    assert "thd_frequency.txt" in capsys.readouterr().err
+
+
 def png_size(path):
     header = path.read_bytes()[:24]
     assert header[:8] == b"\x89PNG\r\n\x1a\n"
@@ -194,9 +227,11 @@ def test_startup_without_vcm_fails(tmp_path):
 def test_every_curve_is_drawn(tmp_path, capsys):
     runs = every_corner(tmp_path)
     out = tmp_path / "plots"
-    assert main(["--runs", str(runs), "--out", str(out), "--config", str(CONFIG)]) == 0
+    assert main(["--runs", str(runs), "--records", str(made_up_records(tmp_path)), "--out", str(out),
+                 "--config", str(CONFIG)]) == 0
     names = sorted(path.name for path in out.iterdir())
-    assert names == ["gain.png", "noise.png", "startup-enable.png", "startup-ramp.png"]
+    assert names == ["gain.png", "noise.png", "recovery.png", "startup-enable.png", "startup-ramp.png",
+                     "thd-amplitude.png", "thd-frequency.png"]
     for path in out.iterdir():
         assert png_size(path) == (800, 500)
         assert path.stat().st_size < 100_000
@@ -206,7 +241,8 @@ def test_missing_corner_fails_and_draws_nothing_for_it(tmp_path, capsys):
     runs = every_corner(tmp_path)
     shutil.rmtree(runs / "noise" / "ff_hot")
     out = tmp_path / "plots"
-    assert main(["--runs", str(runs), "--out", str(out), "--config", str(CONFIG)]) == 1
+    assert main(["--runs", str(runs), "--out", str(out), "--config", str(CONFIG),
+                 "--only", "gain", "--only", "noise"]) == 1
     error = capsys.readouterr().err
     assert "noise: no run of bench noise at ff_hot" in error
     assert "no curve for noise" in error
