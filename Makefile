@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac tran tran10 noise cmrr idd loop_dm loop_cm ramp enable headroom pseudores ota_open
+BENCHES := ac tran tran10 noise cmrr idd loop_dm loop_cm ramp enable headroom model pseudores ota_open
 ELEMENTS := pseudores ota_open
 CORNERS := tt ss_cold ff_hot
 CORNER ?= tt

@@ -190,7 +190,7 @@ def tone(folder, name, text, frequency=FREQUENCY):
     table = read_wrdata(folder / f"{name}.txt")
     return spectrum.analyse(table.scale, table.real("v(outp)"), table.real("v(outn)"),
                             table.real("v(inp)"), table.real("v(inn)"),
-                            frequency=frequency, cycles=4, settle=0.5e-3 + 2.5 / frequency)
+                            frequency=frequency, cycles=4, settle=0.5e-3 + 2.4 / frequency)
 
 
 def transistor_tone(folder, header, netlist, name, amplitude=AMPLITUDE, frequency=FREQUENCY):

@@ -99,7 +99,7 @@ def tone_thd(folder, name, text, frequency):
     table = read_wrdata(folder / f"{name}.txt")
     return model.spectrum.analyse(table.scale, table.real("v(outp)"), table.real("v(outn)"),
                                   table.real("v(inp)"), table.real("v(inn)"), frequency=frequency,
-                                  cycles=4, settle=0.5e-3 + 2.5 / frequency,
+                                  cycles=4, settle=0.5e-3 + 2.4 / frequency,
                                   decay=frequency < DECAY_BELOW)["thd_dbc"]
 
 

@@ -55,6 +55,14 @@ def _conditions(outp, outn, gp, gn, vcm, vdd, rst, cm_tolerance, diff_tolerance,
     return conditions
 
 
+class Unsettled(MeasurementError):
+    """The record ends before every condition holds for good; span is the record after t0, in s."""
+
+    def __init__(self, message, span):
+        super().__init__(message)
+        self.span = span
+
+
 def settle_time(time, outp, outn, gp, gn, vcm, vdd, t0, cm_tolerance=10e-3,
                 diff_tolerance=20e-3, summing_tolerance=30e-3, range_margin=0.25,
                 hold=50e-6, rst=None):
@@ -92,9 +100,9 @@ def settle_time(time, outp, outn, gp, gn, vcm, vdd, t0, cm_tolerance=10e-3,
     failing = [condition for condition in conditions if condition.margin[last] < 0]
     if last == len(time) - 1:
         details = "; ".join(f"{condition.label} {condition.describe(last)}" for condition in failing)
-        raise MeasurementError(
+        raise Unsettled(
             f"never settles: at the end of the record ({(time[last] - t0) * 1e6:.6g} us after t0) "
-            f"{details}")
+            f"{details}", time[-1] - t0)
 
     crossings = []
     for condition in failing:
@@ -105,9 +113,9 @@ def settle_time(time, outp, outn, gp, gn, vcm, vdd, t0, cm_tolerance=10e-3,
     remaining = time[-1] - instant
     if remaining < hold:
         labels = ", ".join(condition.label for condition in failing)
-        raise MeasurementError(
+        raise Unsettled(
             f"settles only {remaining * 1e6:.6g} us before the end of the record "
-            f"(last to settle: {labels}), {hold * 1e6:g} us of hold needed")
+            f"(last to settle: {labels}), {hold * 1e6:g} us of hold needed", time[-1] - t0)
     return instant - t0
 
 
@@ -149,6 +157,9 @@ def main(argv=None):
                          help="outputs must stay this far inside 0 V and VDD, V")
     options.add_argument("--hold", type=float, default=50e-6,
                          help="record needed after the settle instant, s")
+    options.add_argument("--bound", action="store_true",
+                         help="where the record ends unsettled, print its length after t0 as settle_us, "
+                              "which is then a lower bound, with settled = 0")
     options.add_argument("--time", default="time")
     options.add_argument("--outp", default="v(outp)")
     options.add_argument("--outn", default="v(outn)")
@@ -168,14 +179,24 @@ def main(argv=None):
             t0 = half_supply_crossing(time, table.real(arguments.t0_crossing), vdd)
         else:
             t0 = arguments.t0
-        seconds = settle_time(
-            time, table.real(arguments.outp), table.real(arguments.outn),
-            table.real(arguments.gp), table.real(arguments.gn), table.real(arguments.vcm),
-            vdd, t0, cm_tolerance=arguments.cm_tolerance,
-            diff_tolerance=arguments.diff_tolerance,
-            summing_tolerance=arguments.summing_tolerance,
-            range_margin=arguments.range_margin, hold=arguments.hold,
-            rst=table.real(arguments.rst) if arguments.rst else None)
+        try:
+            seconds = settle_time(
+                time, table.real(arguments.outp), table.real(arguments.outn),
+                table.real(arguments.gp), table.real(arguments.gn), table.real(arguments.vcm),
+                vdd, t0, cm_tolerance=arguments.cm_tolerance,
+                diff_tolerance=arguments.diff_tolerance,
+                summing_tolerance=arguments.summing_tolerance,
+                range_margin=arguments.range_margin, hold=arguments.hold,
+                rst=table.real(arguments.rst) if arguments.rst else None)
+        except Unsettled as error:
+            if not arguments.bound:
+                raise
+            # An amplifier that has not settled by the end of the record fails its row with the
+            # record's length, which is less than the true settle time.
+            print(f"{PROGRAM}: {error}; settle_us is the record's length after t0", file=sys.stderr)
+            return {"settle_us": error.span * 1e6, "settled": 0}
+        if arguments.bound:
+            return {"settle_us": seconds * 1e6, "settled": 1}
         return {"settle_us": seconds * 1e6}
 
     return run(PROGRAM, body)

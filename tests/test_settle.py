@@ -222,3 +222,21 @@ def test_recovery_time_needs_a_recovered_end():
         recovery_time(time, np.ones_like(time), 0.0, 0.01)
     with pytest.raises(MeasurementError):
         recovery_time(time, np.zeros_like(time), 0.0, 0.01)
+
+
+def test_cli_bound_prints_the_record_length_when_unsettled(wrdata, capsys):
+    path = wrdata(columns_for_file(record(gn_offset=0.04)), name="settle.txt")
+    assert main(["--dir", str(path.parent), "--t0", str(T0), "--bound"]) == 0
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.strip().splitlines())
+    assert float(figures["settle_us"]) == pytest.approx((STOP - T0) * 1e6, rel=1e-3)
+    assert float(figures["settled"]) == 0
+    assert "summing node gn" in captured.err
+
+
+def test_cli_bound_keeps_a_settled_figure(wrdata, capsys):
+    path = wrdata(columns_for_file(record(summing_tau=50e-6)), name="settle.txt")
+    assert main(["--dir", str(path.parent), "--t0", str(T0), "--bound"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["settle_us"]) == pytest.approx(50 * LN10, abs=0.2)
+    assert float(figures["settled"]) == 1
