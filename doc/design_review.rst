@@ -50,7 +50,7 @@ The plan was read by reviewers who saw only the requirements and the plan, and w
    * - 10. With the trough near 0.30 V the stretch dynamic range lands near 65 dB.
      - minor (stretch)
      - A sink VDSAT near 0.15 to 0.2 V and a noise aim of 4 uVrms.
-     - ``model`` (not built yet)
+     - ``model`` prints ``dr_db``: 67.7, 75.1 and 66.8 dB at tt, ss_cold and ff_hot in ``make signoff`` of 2026-12-25 at 21:27 UTC, on the model's own noise. With the noise row's 4.41 uVrms it would be 65.1 dB at ff_hot. The ss_cold figure rests on an extrapolated swing limit and is not credible, because the transistors there reach 1% THD between 10 and 20 mVpp (``make records``).
    * - 11. The long sinks have an fT of only 3.5 to 4.5 MHz, so a large controlled share pulls the CMFB mirror pole below 1 MHz.
      - minor
      - The controlled share is at most about twice the CMFB's diode current.

@@ -1,0 +1,182 @@
+# Biopotential amplifier for SKY130: datasheet
+
+The IP is an AC-coupled, capacitive-feedback amplifier with a fully differential output and a fixed gain of 40 dB. It is the analog front end of a wearable cardiac and muscle-monitoring chip and drives the chip's SAR converter, 10 pF on each output. It runs from one 1.7 V to 1.9 V supply from 0 C to 70 C with no trim. The input capacitors block the electrodes' DC offset, the capacitor ratio Cin/Cfb of 100 sets the gain, and PMOS pseudo-resistors across the feedback capacitors set a high-pass corner far below 1 Hz. The OTA is a current-scaled folded cascode whose PMOS input pair takes nearly all of its current, so that the pair sets the noise.
+
+## Block diagram
+
+```
+            Cfb, pseudo-resistor, reset switch
+           +--------||----/\/\----o/ o---------+
+           |                                   |
+ inp --||--+ sump   +-----------+              |
+      Cin  +--------|+        -|---------------+---- outn --- 10 pF
+                    |   OTA     |
+      Cin  +--------|-        +|---------------+---- outp --- 10 pF
+ inn --||--+ sumn   +-----+-----+              |
+           |              | cmfb   +------+    |
+           |              +--------| CMFB |<---+ (both outputs, vcm)
+           |                       +------+    |
+           +--------||----/\/\----o/ o---------+
+
+ iref, en --> bias (cascode bias lines, vcm = VDD/2) --> OTA, CMFB
+ en, vbn  --> reset timer --> rst, rstb --> reset switches, CMFB averager
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | Electrode inputs, AC-coupled. The DC level may lie anywhere from 0 V to VDD. |
+| outp, outn | output | Differential output, common mode VDD/2, for a 10 pF load on each pin |
+| iref | input | Reference current, 1 uA into the pin from the chip's bias distribution |
+| en | input | Enable, active high. Each rising edge runs the reset of the summing nodes (about 70 to 80 us). |
+| vdd | supply | 1.7 V to 1.9 V |
+| vss | supply | Ground, also the substrate |
+
+## Operating conditions
+
+| Parameter | Least | Typical | Greatest | Unit |
+|---|---|---|---|---|
+| Supply voltage | 1.7 | 1.8 | 1.9 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Reference current into iref | | 1 | | uA |
+| Load on each output | | 10 | | pF |
+| Source impedance of each electrode, as simulated | | 10 kohm with 10 pF | | |
+| Supply ramp with en tied to VDD, linear, to full scale | | | 2 | ms |
+
+The figures below were simulated at three corners: tt (typical process, 1.8 V, 27 C), ss_cold (slow process, 1.7 V, 0 C, high resistance and capacitance) and ff_hot (fast process, 1.9 V, 70 C, low resistance and capacitance). Rows over mismatch use 30 fixed seeds.
+
+## Electrical characteristics
+
+| Parameter | Conditions | Least | Typical | Greatest | Unit | Source |
+|---|---|---|---|---|---|---|
+| Gain | 1 kHz, 10 mVpp, transient | 39.89 | 39.90 | 39.91 | dB | extracted core, tran |
+| Gain | 1 kHz, small signal | 39.88 | 39.90 | 39.92 | dB | extracted core, ac |
+| Gain over mismatch | 1 kHz, 10 mVpp, tt, 30 seeds | 39.90 | | 39.91 | dB | extracted core, tran |
+| Upper -3 dB corner | | 9.79 | 10.75 | 11.50 | kHz | extracted core, ac |
+| Lower -3 dB corner | see the application note | 1.9e-4 | 0.012 | 1.61 | Hz | extracted core, ac |
+| THD | 1 kHz, 10 mVpp, tone starting abruptly | -89.8 | -89.0 | -85.2 | dBc | extracted core, tran |
+| THD | 1 kHz, 10 mVpp, tone raised over a quarter period | -92.6 | -92.6 | -89.9 | dBc | extracted core, model bench |
+| THD over mismatch | 1 kHz, 10 mVpp, tt, 30 seeds | -94.1 | | -77.6 | dBc | extracted core, tran |
+| THD | 10 Hz, 10 mVpp | -93.2 | -93.2 | -64.4 | dBc | extracted core, tran10 |
+| THD over mismatch | 10 Hz, 10 mVpp, ff_hot, 30 seeds | -61.6 | | -48.3 | dBc | extracted core, tran10 (misses the -60 dBc aim) |
+| Input-referred noise | 10 Hz to 5 kHz | 3.24 | 3.70 | 4.41 | uVrms | extracted core, noise |
+| Input-referred noise density | 1 kHz | 45.4 | 48.5 | 53.3 | nV/sqrt(Hz) | extracted core, noise |
+| Input-referred noise density | 10 Hz | 273 | 607 | 882 | nV/sqrt(Hz) | extracted core, noise |
+| CMRR | 50 Hz, tt, 30 seeds | 59.5 | | 71.4 | dB | extracted core, cmrr |
+| Supply current | tt, iref included | | 24.4 | | uA | extracted core, idd |
+| Input common-mode margin of the tail | ss_cold, 0.25 V swing, 30 seeds | 55.5 | | 73.8 | mV | extracted core, headroom |
+| Phase margin, differential loop | | 90.4 | 90.5 | 90.7 | deg | extracted core, loop_dm |
+| Phase margin, common-mode loop | | 74.6 | 75.0 | 76.3 | deg | extracted core, loop_cm |
+| Settling after a 2 ms supply ramp | en tied to VDD, electrodes at 0, VDD/2, VDD | 76.6 | 95.3 | 122.3 | us | extracted core, ramp |
+| Settling after en rises | electrodes at 0, VDD/2, VDD | 69.3 | 76.0 | 83.7 | us | extracted core, enable |
+| Differential offset after the reset | tt, 30 seeds | 0.008 | | 1.30 | mV | extracted core, tran |
+| Output common mode against VDD/2 | after the reset, tt, 30 seeds | 0.07 | | 5.48 | mV | extracted core, tran |
+| Open-loop gain of the OTA | drawn core alone | 91.4 | 93.2 | 93.2 | dB | extracted layout, core.toml |
+| Input at 1% THD | 1 kHz, tt and ff_hot (ss_cold: see the model section) | 21.9 | 21.9 | 22.4 | mVpp | model |
+| Dynamic range | input at 1% THD over the model's noise, 10 Hz to 5 kHz | 66.8 | 67.7 | 75.1 | dB | model (ss_cold 75.1 is not credible, see the model section) |
+| Model THD against the transistors | 1 kHz, 10 mVpp | 1.07 | 1.84 | 1.84 | dB | model bench |
+
+Least and greatest are over tt, ss_cold and ff_hot, or over the 30 seeds where the conditions say so, and typical is tt. The lower corner at ss_cold comes from a small-signal operating point that the ac bench reaches by 500 us of start-up transient, so it reads low (the model's pseudo-resistor conductance gives 1.5e-4 Hz there). At ss_cold the model's 1% THD input rests on a swing limit extrapolated from 0.54 V apart, because the OTA deck's DC points fail beyond it (doc/notes/model-block-sweeps.md). The model's integrated noise (3.20, 2.98 and 3.60 uVrms at tt, ss_cold and ff_hot) is lower than the noise row's, which adds the summing-node thermal noise in a way that errs high (doc/notes/meas-noise-correction.md). With the noise row's 4.41 uVrms the dynamic range at ff_hot would be 65.1 dB.
+
+The source column names where a figure comes from. "Extracted core" means the OTA and the CMFB simulated from their extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, which signoff's own table calls "on the schematic". "Model" means the Verilog-A model fitted at the same corner. Every figure in the table is from `make signoff` (`signoff run signoff/bioamp.toml` and `signoff run signoff/core.toml`) of 2026-12-25 at 21:27 UTC on commit 4fb0046, which took 23 minutes on this 8-core machine, except the noise densities, which were read from the noise bench's density.txt of `signoff sim signoff/bioamp.toml noise --corner tt,ss_cold,ff_hot --samples 0` on the same design.
+
+## Curves
+
+Gain and phase against frequency (bench ac, extracted core):
+
+![gain](plots/gain.png)
+
+Input-referred noise density (bench noise, extracted core):
+
+![noise](plots/noise.png)
+
+THD against input amplitude at 1 kHz, and against frequency at 10 mVpp (model, with transistor points):
+
+![THD against amplitude](plots/thd-amplitude.png)
+
+![THD against frequency](plots/thd-frequency.png)
+
+Start-up after a 2 ms supply ramp with en tied to VDD, and after en rises (benches ramp and enable, electrodes at VDD/2, extracted core):
+
+![start-up after a supply ramp](plots/startup-ramp.png)
+
+![start-up after enable](plots/startup-enable.png)
+
+Recovery from a 100 mV differential electrode step (model, with the transistors at ff_hot):
+
+![recovery](plots/recovery.png)
+
+## Area
+
+The OTA and the CMFB are drawn (layout/core.py). Their drawn areas, from signoff's figures in `signoff run signoff/core.toml`, are 36169 um2 for the OTA and 13615 um2 for the CMFB.
+
+![OTA layout](layout-ota.png)
+
+![CMFB layout](layout-cmfb.png)
+
+The other blocks are not drawn yet. Their area was estimated from the netlists, as twice the sum of each device's W times L plus 1 um, and each MIM capacitor on a pitch 1.5 um larger than its plate. That gives about 26500 um2 for the two Cin arrays of 100 units each, 1760 um2 for the reset timer's capacitors, 5700 um2 for the bias generator with its decoupling capacitor, 1400 um2 for the two pseudo-resistors, and 41600 um2 for all the undrawn blocks together. With the drawn core the whole IP comes to about 91000 um2, or about 0.11 mm2 with a fifth more for routing between the blocks.
+
+## Behavioural model
+
+model/bioamp.va is a continuous-time Verilog-A model with the same pins, compiled by OpenVAF (`make model`, into build/model/bioamp.osdi) and loaded by every simulation through signoff's `[spice] osdi`. It holds the capacitor network, the OTA as a soft-clipping transconductor behind a second pole with its output conductance, cubic term and swing limit, the CMFB as its averager with the leak chain's saturating I-V and a common-mode transconductance behind a pole, the pseudo-resistor's saturating I-V with its thermal noise, the OTA's white and flicker noise referred to the input, the supply current, the reference input and en as smooth switches, and the reset as a first-order timer.
+
+The model bench (bench/model.py) fits every parameter at each corner from block decks of the same netlist that signoff simulates (bench/model_*.sp). Among those, the output stage's cubic term comes from a 1 kHz sine on the held outputs, because the DC sweep misses part of it (doc/notes/model-output-stage.md). The supply threshold, the iref slope and the reset switch's conductance are fixed values of the model, not fitted. The model does not carry the pumping of the pseudo-resistors' wells after an abrupt change of signal level, which adds a second harmonic that decays over tens of milliseconds at ff_hot and seconds at tt (doc/notes/model-thd-mechanism.md).
+
+`make records` runs the model's longer records at every corner with a few transistor points, and `make plots` draws them. The model is compared with the transistors at 1 kHz and 10 mVpp, where it agrees within 1.1 to 1.8 dB. Away from that point the curves show where it does not hold, and those records should be read with that in mind:
+
+| Point | Corner | Transistors | Model |
+|---|---|---|---|
+| 20 mVpp at 1 kHz | ss_cold | -43.6 dBc | -77 dBc (1% THD only at 47.9 mVpp) |
+| 100 Hz, 10 mVpp | ff_hot | -96.5 dBc | -80.5 dBc |
+| 5 kHz, 10 mVpp | tt | -90.8 dBc | -101.1 dBc |
+
+At ss_cold the swing limit is extrapolated from 0.54 V apart, so the model's 1% THD input and dynamic range there are far too high. The transistors reach 1% THD between 10 and 20 mVpp at ss_cold and near 21 to 22 mVpp at tt and ff_hot. At ff_hot and 100 Hz the model's averager leak and pseudo-resistor, fitted from slow sines, carry more distortion than the transistors show. At 5 kHz the loop gain is low and the model's single second pole and static output stage miss part of the transistors' third harmonic.
+
+## Application notes
+
+### High-pass corner
+
+The pseudo-resistors set the lower -3 dB corner, and their conductance changes by four orders of magnitude over the corners.
+
+| Corner | Lower -3 dB corner | From |
+|---|---|---|
+| tt | 0.012 Hz | ac bench |
+| ss_cold | about 1.5e-4 Hz | model (the ac bench reads 1.9e-4 Hz from an unsettled operating point) |
+| ff_hot | 1.61 Hz | ac bench |
+
+A slow drift or motion artefact therefore passes at ff_hot as a slow baseline and is blocked at tt and ss_cold only over minutes to hours.
+
+### Recovery after an input overload
+
+A large differential step at the electrodes drives the outputs to their limits. The summing nodes then return only through the pseudo-resistors, whose current saturates, so the recovery takes far longer than the small-signal time constant.
+
+| Corner | Recovery after a 100 mV differential step | From |
+|---|---|---|
+| tt | 197 s | model |
+| ss_cold | about 3.4 hours (12300 s) | model |
+| ff_hot | 1.5 s (transistors 1.37 s) | model and transistors |
+
+Recovery is counted from the step until the differential output stays within 10 mV of zero (`make records`, bench records). At ff_hot the transistors clip at 1.8 V differential and the model at 1.27 V, and both recover within 10% of each other. At ss_cold the model's swing limit is extrapolated, so its plateau is too high, but the recovery, set by the saturated pseudo-resistor current, does not depend on it.
+
+Where that is too slow, toggle en. Each rising edge of en runs the reset again, which ties each summing node to its output through the reset switch for about 70 to 80 us and brings both back to the common mode. The amplifier settles within 200 us of the edge (startup_enable in the table above).
+
+### Electrode common-mode steps
+
+An electrode common-mode step after the reset reaches the OTA's gates almost whole, because Cin is a hundred times Cfb, and stays there for the pseudo-resistors' time constant. The largest steps that keep the gain and THD within their limits were, on the extracted core without mismatch (`make steps`, doc/notes/core-cm-step.md):
+
+| Corner | Falling step | Rising step |
+|---|---|---|
+| tt | at least 0.6 V | at least 0.4 V |
+| ss_cold | at least 0.6 V | 0.2 V |
+| ff_hot | at least 0.6 V | at least 0.4 V |
+
+After a larger step, toggle en to run the reset again.
+
+### Supply ramp with en tied to VDD
+
+With en tied to VDD the reset timer holds off while the supply rises and the amplifier settles within 500 us of the end of a linear ramp of 2 ms or faster. Slower ramps, and a supply that settles exponentially with a time constant of 2.2 ms, leave the summing nodes 166 to 329 mV under vcm (schematic, doc/notes/aux-reset-slow-supply.md). With such a supply, en must rise after the supply has settled.
+
+### Reference current
+
+iref must be 1 uA into the pin. The benches feed it from an ideal 1 uA source with 10 Mohm and 0.5 pF in parallel, so the bias takes about 0.93 uA. The bias currents, and with them the bandwidth, the noise and the supply current, scale with iref. Other values of iref were not simulated.
