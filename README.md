@@ -84,7 +84,7 @@ bash .ci/run      # installs the Python packages, then runs make test: layout, m
 make              # the main job: netlists, layout and model, then every bench at tt with its table
 ```
 
-The datasheet is doc/datasheet.md.
+The datasheet is doc/datasheet.md. At tt the main job's headroom bench fails, because the tail stays within 1% over its whole sweep there (signoff/pending, main_job_headroom_tt), so `make` ends with exit 2 after running every bench.
 
 While designing, `make` runs every bench at tt and prints their tables, `make CORNER=ss_cold` another corner, and `signoff sim signoff/bioamp.toml tran --corner tt` a single bench. Two longer sweeps run outside CI and record failures too: `make crossings` (each block's shortest bench at the crossings of the supply, temperature and passive ranges, doc/notes/crossings.md), `make steps` (gain and THD after an electrode common-mode step, doc/notes/core-cm-step.md). `make tables` sweeps the kit's devices into the gm/ID tables in build/gmid/, which the sizes in spice/ quote. `make netlists` types out the capacitor arrays from sizing/caparray.py.
 
