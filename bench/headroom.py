@@ -189,47 +189,66 @@ def tail_points(folder, header, netlist, shifts, time_step, name, tail_off=False
     return good, failed
 
 
-def tail_limit(folder, header, netlist, step=0.01, top=0.15):
+def tail_limit(folder, header, netlist, step=0.01, stage=0.15, reach=0.45):
     """Rise of the input common mode at which the tail current falls 1%, the tail current, and
     the points lost.
 
     The tail current is the OTA's supply current less that with its tail gate at VDD, which
     leaves the cascode branches alone on the supply. Their current is set by the PMOS sources
     and does not depend on the input common mode.
+    The sweep runs in stages of 0.15 V, and a stage is added only while the tail current still
+    holds within 1%, so a corner with a wide margin (tt) costs one or two stages more than
+    ss_cold, where the row is set.
     Now and then the start-up transient of one point stops with 'timestep too small'. Those
     points run once more with a finer step, and then half a step to either side with a coarser
     one. A point that fails every time is dropped, but the first point and the two that bracket
     the 1% crossing must be good and no more than two and a half steps apart, or the bench fails.
     """
-    count = int(round(top / step))
-    shifts = [round(index * step, 6) for index in range(count + 1)]
-    good, failed = tail_points(folder, header, netlist, shifts, "0.5u", "tail")
+    branches, lost = tail_points(folder, header, netlist, [0.0], "0.5u", "branches", tail_off=True)
+    if lost:
+        raise BenchError("no operating point with the tail off")
+    branches = branches[0.0][0]
+    per_stage = int(round(stage / step))
+    good, shifts = {}, []
+    for index in range(int(round(reach / stage))):
+        first = 0 if index == 0 else index * per_stage + 1
+        batch = [round(count * step, 6) for count in range(first, (index + 1) * per_stage + 1)]
+        shifts += batch
+        good.update(stage_points(folder, header, netlist, batch, step, f"tail{index}"))
+        points = [(shift, good[shift][0] - branches, good[shift][1]) for shift in sorted(good)]
+        if not points or points[0][0] != 0 or points[0][1] <= 0:
+            raise BenchError("no tail current at the operating point")
+        crossing = one_percent(points, step)
+        if crossing is not None:
+            return crossing, points[0][2], points[0][1], len([shift for shift in shifts if shift not in good])
+    raise BenchError(f"the tail current stays within 1% up to a rise of {reach} V")
+
+
+def stage_points(folder, header, netlist, shifts, step, name):
+    """Tail points of one stage of the sweep, with the retries for points that failed."""
+    good, failed = tail_points(folder, header, netlist, shifts, "0.5u", name)
     if failed:
-        again, failed = tail_points(folder, header, netlist, failed, "0.3u", "tail_again")
+        again, failed = tail_points(folder, header, netlist, failed, "0.3u", f"{name}_again")
         good.update(again)
     if failed:
         # half a step to either side, since a point that failed twice tends to fail again
         beside = sorted({round(max(shift + side * step / 2, 0.0), 6) for shift in failed for side in (-1, 1)}
                         | ({0.0} if 0.0 in failed else set()))
-        third, _ = tail_points(folder, header, netlist, beside, "0.4u", "tail_beside")
+        third, _ = tail_points(folder, header, netlist, beside, "0.4u", f"{name}_beside")
         good.update(third)
-    branches, lost = tail_points(folder, header, netlist, [0.0], "0.5u", "branches", tail_off=True)
-    if lost:
-        raise BenchError("no operating point with the tail off")
-    branches = branches[0.0][0]
-    points = [(shift, good[shift][0] - branches, good[shift][1]) for shift in sorted(good)]
-    if not points or points[0][0] != 0 or points[0][1] <= 0:
-        raise BenchError("no tail current at the operating point")
-    reference = points[0][1]
-    threshold = 0.99 * reference
+    return good
+
+
+def one_percent(points, step):
+    """Shift at which the tail current first falls through 99% of its first point, or None."""
+    threshold = 0.99 * points[0][1]
     for (shift_a, tail_a, _), (shift_b, tail_b, _) in zip(points, points[1:]):
         if tail_a >= threshold > tail_b:
             if shift_b - shift_a > 2.5 * step:
                 raise BenchError(f"the points between {shift_a:.3f} V and {shift_b:.3f} V failed, "
                                  "where the tail current falls through 1%")
-            crossing = shift_a + (shift_b - shift_a) * (tail_a - threshold) / (tail_a - tail_b)
-            return crossing, points[0][2], reference, len([shift for shift in shifts if shift not in good])
-    raise BenchError(f"the tail current stays within 1% up to a rise of {top} V; widen the sweep")
+            return shift_a + (shift_b - shift_a) * (tail_a - threshold) / (tail_a - tail_b)
+    return None
 
 
 def main():

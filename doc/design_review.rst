@@ -101,3 +101,21 @@ Once the first circuit met every locked row at the three corners on the schemati
      - minor
      - Supply and temperature crossings become rows limited to one corner with ``at``. Passive crossings are recorded runs of a make target.
      - ``make crossings``, doc/notes/crossings.md
+
+Review of the drawn core
+------------------------
+
+With the OTA and the CMFB drawn and extracted, the whole amplifier was read again against its first release: the main job was run on a clean clone, the extracted capacitances of the core were compared net by net, and recovery from overloads was worked through on the schematic. Each case below was simulated or measured on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24. ``make``, the main job, stopped with exit 2 at the headroom bench at tt, because the tail current stayed within 1% over the bench's whole 0.15 V sweep there.
+     - moderate
+     - The sweep runs in stages of 0.15 V up to 0.45 V and adds a stage only while no 1% crossing has been found. At tt the margin is 200.1 mV (tail limit 203.6 mV), and at ss_cold the figures are unchanged (64.31 mV at the nominal sample).
+     - ``headroom`` at every corner, doc/notes/meas-headroom.md
