@@ -17,10 +17,12 @@ xload outp outn load
 
 .control
 * Operating point: Newton, then gmin stepping, then source stepping; where all three fail
-* (ss_cold, whose pseudo-resistors conduct about 1e-16 S) 500 us of start-up transient, reset
-* included. That transient leaves the pseudo-resistors' inner nodes unsettled, so f_low_hz
-* reads low at ss_cold; the log says which method served.
-optran 1 1 1 0.5u 500u 0
+* (ss_cold, whose pseudo-resistors conduct about 1e-16 S) 20 ms of start-up transient, reset
+* included. 500 us left the worst CMRR seed 10 dB low, and doubling to 40 ms moved the figures
+* by little (doc/notes/meas-operating-point-transient.md).
+* The pseudo-resistors' inner nodes still settle at ss_cold, so f_low_hz reads low there.
+* bioamp.startup prints op_transient, the number of operating points that the transient gave.
+optran 1 1 1 10u 20m 0
 ac dec 20 1e-6 1meg
 let gain = db(v(outp) - v(outn))
 meas ac gain_db find gain at=1k

@@ -23,6 +23,9 @@ xload outp outn load
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+* The disabled state at ss_cold with the electrodes at 0 V needs the start-up transient, which
+* does not hold the .ic above, so there the outputs start near 0 V (op_transient = 1).
+optran 1 1 1 10u 20m 0
 tran 0.5u 320u
 wrdata enable.txt v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.xloops.vcm) v(xdut.xloops.rst) v(vdd)
 .endc

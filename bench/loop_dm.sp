@@ -23,9 +23,11 @@ iinjn 0 gaten dc 0 ac 0 180
 
 .control
 * Operating point: Newton, then gmin stepping, then source stepping; where all three fail
-* (ss_cold, whose pseudo-resistors conduct about 1e-16 S) 500 us of start-up transient, reset
-* included, which leaves the pseudo-resistors' inner nodes unsettled. The log says which served.
-optran 1 1 1 0.5u 500u 0
+* (ss_cold, whose pseudo-resistors conduct about 1e-16 S) 20 ms of start-up transient, reset
+* included. 500 us left the worst CMRR seed 10 dB low, and doubling to 40 ms moved the figures
+* by little (doc/notes/meas-operating-point-transient.md).
+* bioamp.startup prints op_transient, the number of operating points that the transient gave.
+optran 1 1 1 10u 20m 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

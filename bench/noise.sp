@@ -19,10 +19,11 @@ xdut inp inn outp outn iref en vdd 0 bioamp
 xload outp outn load
 
 .control
-* The operating point comes from 500 us of start-up transient, reset included, at every corner.
-* It leaves the pseudo-resistors' inner nodes unsettled, which matters little here because
-* their noise term comes from bench/noise_replica.sp.
-optran 0 0 0 0.5u 500u 0
+* The operating point comes from 20 ms of start-up transient, reset included, at every corner.
+* 500 us left the pseudo-resistors' inner nodes off their DC levels, which read 4.41 instead of
+* 3.96 uVrms at ff_hot; 40 ms moves no corner by more than 0.001 uVrms
+* (doc/notes/meas-operating-point-transient.md).
+optran 0 0 0 10u 20m 0
 noise v(outp, outn) vsp dec 20 10 10k
 setplot noise2
 * inoise_total here spans the whole sweep, 10 Hz to 10 kHz; the row's band is taken in Python

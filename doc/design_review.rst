@@ -119,3 +119,7 @@ With the OTA and the CMFB drawn and extracted, the whole amplifier was read agai
      - moderate
      - The sweep runs in stages of 0.15 V up to 0.45 V and adds a stage only while no 1% crossing has been found. At tt the margin is 200.1 mV (tail limit 203.6 mV), and at ss_cold the figures are unchanged (64.31 mV at the nominal sample).
      - ``headroom`` at every corner, doc/notes/meas-headroom.md
+   * - 33. The worst CMRR seed at tt (sample 4, 59.5 dB) was the only one of 30 whose operating point came from ngspice's start-up transient, and 500 us of it left the circuit unsettled. The same transient set the noise bench's operating point at every corner and read 4.41 instead of 3.96 uVrms at ff_hot.
+     - moderate
+     - Every bench that can take its operating point from the transient runs 20 ms of it, and doubling to 40 ms moved no figure but f_low_hz at ss_cold by more than 0.01 dB, 0.001 uVrms or 0.7 us. The benches print op_transient. CMRR over 30 seeds at tt reads 70.22 to 71.37 dB.
+     - ``ac``, ``cmrr``, ``loop_dm``, ``loop_cm``, ``enable`` and ``noise``, doc/notes/meas-operating-point-transient.md
