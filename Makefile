@@ -15,7 +15,7 @@ CROSSING_BENCHES := ota_open pseudores loop_cm enable tran
 # electrode common-mode steps after the reset, V
 STEPS := -0.6,-0.4,-0.2,0.1,0.2,0.25,0.3,0.4
 
-.PHONY: all tables netlists layout layout-png model records plots benches elements crossings steps test pytest signoff clean
+.PHONY: all tables netlists layout layout-png antenna model records plots benches elements crossings steps test pytest signoff clean
 
 all: netlists layout model benches
 
@@ -28,6 +28,25 @@ netlists:
 # OTA and CMFB core cells, drawn by script
 layout:
 	$(PYTHON) layout/core.py --out build/gds
+
+# Magic's antenna check on every drawn cell, since signoff runs no antenna rules. Magic prints no violation,
+# so each cell's saved feedback is read, and a missing log line or feedback file fails too, as does a hung run.
+CELLS := ota cmfb
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+antenna: layout
+	@rm -rf build/antenna; mkdir -p build/antenna; status=0; \
+	for cell in $(CELLS); do \
+	  (cd build/antenna && CELL=$$cell GDS=../gds/$$cell.gds timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/antenna.tcl > $$cell.log 2>&1 < /dev/null); \
+	  if ! grep -q "antennacheck finished on $$cell" build/antenna/$$cell.log; then \
+	    echo "antenna $$cell: no result, see build/antenna/$$cell.log"; status=1; continue; fi; \
+	  if [ ! -f build/antenna/$$cell.feedback ]; then \
+	    echo "antenna $$cell: no feedback file"; status=1; continue; fi; \
+	  errors=$$(grep -c "Antenna error" build/antenna/$$cell.feedback); \
+	  echo "antenna $$cell: $$errors violations"; \
+	  if [ "$$errors" -ne 0 ]; then grep "Antenna error" build/antenna/$$cell.feedback | sort | uniq -c; status=1; fi; \
+	done; \
+	exit $$status
 
 # behavioural model, loaded by every simulation through signoff's [spice] osdi
 model: build/model/bioamp.osdi
@@ -104,7 +123,7 @@ signoff:
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: netlists layout model pytest elements signoff
+test: netlists layout model antenna pytest elements signoff
 
 clean:
 	rm -rf build

@@ -38,6 +38,7 @@ BUS_PITCH = 0.9
 TRUNK_W = 0.6       # met3 trunk
 TRUNK_PITCH = 1.4
 CHANNEL_GAP = 8.5   # last device to first trunk
+SUB_GAP = 0.6       # n-well to substrate ring
 
 
 def snap(value):
@@ -219,18 +220,24 @@ def mos(cell, x, y, kind, w, l, nets, gates, tap, lvt=False, sides=False, top_ta
 
 
 class Band:
-    """A row of devices sharing a tap net and met2 buses under them (source/drain) and over them (gates)."""
+    """A row of devices sharing a tap net and met2 buses under them (source/drain) and over them (gates). A net
+    may have more than one bus, and its stripes or gates then go to the one nearest the devices."""
 
-    def __init__(self, y, below, above, wide=4.0, top_tap=False):
+    def __init__(self, y, below, above, wide=4.0, top_tap=False, short=()):
         self.below, self.above = below, above
-        self.bus = {net: snap(y + 0.3 + (len(below) - 1 - k) * BUS_PITCH) for k, net in enumerate(below)}
+        self.bus = [(net, snap(y + 0.3 + (len(below) - 1 - k) * BUS_PITCH)) for k, net in enumerate(below)]
         self.diff_y = snap(y + 0.3 + (len(below) - 1) * BUS_PITCH + 0.6 + TAP_H + TAP_GAP)
         self.gate_base = self.diff_y + wide + 1.3 + (0.85 if top_tap else 0)
-        self.gate_bus = {net: snap(self.gate_base + k * BUS_PITCH) for k, net in enumerate(above)}
+        self.gate_bus = [(net, snap(self.gate_base + k * BUS_PITCH)) for k, net in enumerate(above)]
         self.top = snap(self.gate_base + (len(above) - 1) * BUS_PITCH + BUS_W / 2) if above else \
             snap(self.diff_y + wide + 0.7 + (0.85 if top_tap else 0))
+        self.short = set(short)
         self.devices = []
         self.start = -1.2
+
+    @staticmethod
+    def level(buses, net):
+        return next((yb for name, yb in buses if name == net), None)
 
     def add(self, cell, x, kind, w, l, nets, gates, tap, **options):
         dev = mos(cell, x, self.diff_y, kind, w, l, nets, gates, tap, **options)
@@ -240,58 +247,91 @@ class Band:
     def route(self, cell, channel):
         """Buses out to the channel (or across the band for a net without a trunk), every stripe dropped onto its
         bus, every gate group raised to its bus."""
-        x0 = self.start
         local = max(dev.right for dev in self.devices) + 0.5
-        for net, yb in list(self.bus.items()) + list(self.gate_bus.items()):
-            x1 = channel.end if net in channel.x else local
+        for net, yb in self.bus + self.gate_bus:
+            x0, x1 = self.start, channel.end if net in channel.x else local
+            if net in self.short and (net, yb) in self.gate_bus:
+                # A gate bus listed as short runs from its first stub to its trunk only, because a bus across
+                # the whole band on a small gate breaks the antenna ratio.
+                x0 = min(xc for dev in self.devices for xc, name in dev.groups if name == net) - 0.2
+                x1 = channel.x[net] + 0.25
             rect(cell, MET2, x0, yb - BUS_W / 2, x1, yb + BUS_W / 2)
         for dev in self.devices:
             for xc, net, bottom in dev.strips:
-                if net in self.bus:
-                    yb = self.bus[net]
+                yb = self.level(self.bus, net)
+                if yb is not None:
                     rect(cell, MET1, xc - 0.16, yb, xc + 0.16, bottom)
                     via1(cell, xc, yb)
                 else:
                     # a net that only meets the tap (a well tied to its own source)
                     rect(cell, MET1, xc - 0.16, dev.tap_y - 0.2, xc + 0.16, bottom)
             for xc, net in dev.groups:
-                if net in self.gate_bus:
-                    yb = self.gate_bus[net]
+                yb = self.level(self.gate_bus, net)
+                if yb is not None:
                     square(cell, MCON, xc, dev.strap_y, CUT)
                     rect(cell, MET1, xc - 0.16, dev.strap_y - 0.16, xc + 0.16, yb)
                     via1(cell, xc, yb)
 
 
+class Rail:
+    """A lone met2 bus out to the channel, for a ring or a shield."""
+
+    def __init__(self, net, y, start):
+        self.bus, self.gate_bus, self.devices = [(net, snap(y))], [], []
+        self.start = start
+
+    def route(self, cell, channel):
+        net, yb = self.bus[0]
+        rect(cell, MET2, self.start, yb - BUS_W / 2, channel.end, yb + BUS_W / 2)
+
+
 class Channel:
-    """Vertical met3 trunks on the right, one per net, reached by the bands' buses through via2."""
+    """Vertical met3 trunks on the right, one or more per net, reached by the bands' buses through via2."""
 
     def __init__(self, x, order):
-        self.x = {net: snap(x + k * TRUNK_PITCH) for k, net in enumerate(order) if net}
-        self.points = {net: [] for net in order if net}
+        self.xs = {}
+        for k, net in enumerate(order):
+            if net:
+                self.xs.setdefault(net, []).append(snap(x + k * TRUNK_PITCH))
+        self.x = {net: places[0] for net, places in self.xs.items()}
+        self.points = {net: [] for net in self.xs}
         self.end = x + len(order) * TRUNK_PITCH
 
     def tie(self, cell, band, nets=None):
-        for net, yb in list(band.bus.items()) + list(band.gate_bus.items()):
+        for net, yb in band.bus + band.gate_bus:
             if net in self.x and (nets is None or net in nets):
-                via2(cell, self.x[net], yb)
-                self.points[net].append(yb)
+                self.tie_at(cell, net, yb)
 
     def tie_at(self, cell, net, y):
-        via2(cell, self.x[net], y)
+        for xc in self.xs[net]:
+            via2(cell, xc, y)
         self.points[net].append(y)
 
-    def draw(self, cell, ports):
+    def span(self, net):
+        points = self.points[net]
+        return (min(points), max(points)) if points else (0.0, 0.0)
+
+    def draw(self, cell, ports, pairs=(), cover=None):
+        """Trunks over their ties; each pair of trunks is drawn over the same span, and a net in cover reaches
+        over the span of the nets given for it (a shield)."""
+        spans = {net: self.span(net) for net in self.points}
+        for a, b in pairs:
+            low, high = min(spans[a][0], spans[b][0]), max(spans[a][1], spans[b][1])
+            spans[a] = spans[b] = (low, high)
+        for net, others in (cover or {}).items():
+            low = min([spans[net][0]] + [spans[other][0] for other in others])
+            high = max([spans[net][1]] + [spans[other][1] for other in others])
+            spans[net] = (low, high)
         for net, points in self.points.items():
             if not points and net not in ports:
                 continue
-            xc = self.x[net]
-            low = min(points) if points else 0.0
-            high = max(points) if points else 0.0
+            low, high = spans[net]
             if net in ports and high - low < 2.0:
                 high = low + 2.0
-            rect(cell, MET3, xc - TRUNK_W / 2, low - 0.25, xc + TRUNK_W / 2, high + 0.25)
+            for xc in self.xs[net]:
+                rect(cell, MET3, xc - TRUNK_W / 2, low - 0.25, xc + TRUNK_W / 2, high + 0.25)
             if net in ports:
-                label(cell, MET3, net, xc, (low + high) / 2)
+                label(cell, MET3, net, self.x[net], (low + high) / 2)
 
 
 def channel_start(bands):
@@ -305,13 +345,17 @@ def well(cell, devices, margin=0.3):
 
 
 def centroid_pair(cell, bands, y, device, unit, rows, ring_right):
-    """Rows of two-finger units sharing a drain, with a shorted dummy at each row end, in one
-    well at tail inside a metal tap ring. unit maps A and B to (gate, drain). Returns the next y."""
+    """Rows of two-finger units sharing a drain, with a shorted dummy at each row end, in one well at tail inside
+    a metal tap ring, and a substrate ring at vss around the well. unit maps A and B to (gate, drain). Returns the
+    next y."""
     assert sum(row.count("A") for row in rows) * 2 == device["nf"]
     gates_ab = [unit["A"][0], unit["B"][0]]
     drains_ab = [unit["A"][1], unit["B"][1]]
-    ring_bottom = y
-    y += 1.0
+    ring_left = -2.6
+    outer_left, outer_right = ring_left - 0.2 - SUB_GAP - TAP_H, ring_right + 0.2 + SUB_GAP + TAP_H
+    outer_bottom = y
+    ring_bottom = snap(y + TAP_H + SUB_GAP + 0.2)
+    y = ring_bottom + 1.0
     pair_bands = []
     for index, units in enumerate(rows):
         nets, gates = ["tail", "tail"], ["tail"]
@@ -329,15 +373,27 @@ def centroid_pair(cell, bands, y, device, unit, rows, ring_right):
         pair_bands.append(band)
         bands.append(band)
         y = band.top + 0.7
-    ring_top = y + 0.3
-    ring_left = -2.6
+
+    # The top gate bus gets a tail bus above it where the next row's would be, so neither gate bus is outermost.
+    shield = Rail("tail", y + 0.3, ring_left)
+    bands.append(shield)
+    ring_top = snap(y + 1.0 + TAP_H)
     ring(cell, "p", ring_left, ring_bottom, ring_right, ring_top, metal=True)
     rect(cell, NWELL, ring_left - 0.2, ring_bottom - 0.2, ring_right + 0.2, ring_top + 0.2)
-    for band in pair_bands:
+    for band in pair_bands + [shield]:
         band.start = ring_left
-        via1(cell, ring_right - TAP_H / 2, band.bus["tail"])
-        via1(cell, ring_left + TAP_H / 2, band.bus["tail"])
-    return ring_top + 2.0
+        tail_y = Band.level(band.bus, "tail")
+        via1(cell, ring_right - TAP_H / 2, tail_y)
+        via1(cell, ring_left + TAP_H / 2, tail_y)
+
+    # substrate ring, tied to vss by a rail along its bottom and top sides
+    outer_top = snap(ring_top + 0.2 + SUB_GAP + TAP_H)
+    ring(cell, "n", outer_left, outer_bottom, outer_right, outer_top, metal=True)
+    for side in (outer_bottom + TAP_H / 2, outer_top - TAP_H / 2):
+        for x in cuts(outer_left, outer_right, 0.32, 6.0, 0.2):
+            via1(cell, x, side)
+        bands.append(Rail("vss", side, outer_left + 0.09))
+    return outer_top + 2.0
 
 
 def ota():
@@ -347,7 +403,7 @@ def ota():
     size = {
         "xtail": dict(w=384, l=8, nf=24),
         "xin": dict(w=320, l=4, nf=32),         # xin1 and xin2
-        "xsink": dict(w=36, l=20, nf=9),        # xsinkn1/2 and xsinkp1/2
+        "xsink": dict(w=36, l=20, nf=8),        # xsinkn1/2 and xsinkp1/2
         "xctrl": dict(w=8.4, l=16, nf=1),       # xctrln and xctrlp
         "xcasn": dict(w=4, l=8, nf=1),
         "xcasp": dict(w=16, l=8, nf=1),
@@ -356,25 +412,26 @@ def ota():
     for entry in size.values():
         entry["w"] = entry["w"] / entry["nf"]
 
-    order = ["gp", "gn", "tail", "foldn", "foldp", "sinkn", "sinkp", "vbn", "cmfb", "vcn",
-             "outn", "outp", "vcp", "vbp", "vbt", "vdd", "vss"]
+    # gp and gn side by side between two tail trunks, outn and outp each between two vss trunks
+    order = ["tail", "gp", "gn", "tail", "foldn", "foldp", "sinkn", "sinkp", "vbn", "cmfb", "vcn",
+             "vss", "outn", "vss", "outp", "vss", "vcp", "vbp", "vbt", "vdd"]
     bands = []
     y = 0.0
 
-    # NMOS sinks: series stacks foldX-[X1]-sinkX-[X2]-vss, interleaved n/p, six rows of six fingers
+    # NMOS sinks: series stacks foldX-[X1]-sinkX-[X2]-vss, one stack a row with a shorted dummy at each end,
+    # rows of the n and p stacks in the order pnnppnnp so both centroids sit at the middle
     sink = size["xsink"]
-    assert sink["nf"] == 9
-    pattern_a = ["foldp", "sinkp", "vss", "sinkn", "foldn", "sinkn", "vss"]
-    pattern_b = ["foldn", "sinkn", "vss", "sinkp", "foldp", "sinkp", "vss"]
-    for pattern in (pattern_a, pattern_b, pattern_a[::-1], pattern_b[::-1], pattern_a, pattern_b):
+    assert sink["nf"] == 8
+    stack = {side: ["vss", "vss", "sink" + side, "fold" + side, "sink" + side, "vss", "vss"] for side in "np"}
+    for side in "pnnppnnp":
         band = Band(y, ["sinkn", "foldn", "foldp", "sinkp", "vss"], ["vbn"], wide=sink["w"])
-        band.add(cell, 0.0, "n", sink["w"], sink["l"], pattern, ["vbn"] * 6, "vss")
+        band.add(cell, 0.0, "n", sink["w"], sink["l"], stack[side], ["vss", "vbn", "vbn", "vbn", "vbn", "vss"], "vss")
         bands.append(band)
         y = band.top + 0.7
 
     # controlled sinks and NMOS cascodes
     ctrl, casn = size["xctrl"], size["xcasn"]
-    band = Band(y, ["foldn", "outn", "outp", "foldp", "vss"], ["cmfb", "vcn"], wide=ctrl["w"])
+    band = Band(y, ["vss", "foldn", "outn", "vss", "outp", "foldp", "vss"], ["cmfb", "vcn"], wide=ctrl["w"])
     dev = band.add(cell, 0.0, "n", ctrl["w"], ctrl["l"], ["foldn", "vss", "foldp"], ["cmfb", "cmfb"], "vss")
     dev = band.add(cell, dev.right + 6.5, "n", casn["w"], casn["l"], ["foldn", "outn"], ["vcn"], "vss")
     band.add(cell, dev.right + 3.5, "n", casn["w"], casn["l"], ["outp", "foldp"], ["vcn"], "vss")
@@ -399,7 +456,7 @@ def ota():
 
     # PMOS cascodes with the sources between them, sharing srcn and srcp stripes
     casp, src = size["xcasp"], size["xsrc"]
-    band = Band(y, ["srcn", "outn", "outp", "srcp", "vdd"], ["vcp", "vbp"], wide=casp["w"], top_tap=True)
+    band = Band(y, ["vdd", "srcn", "outn", "vdd", "outp", "srcp", "vdd"], ["vcp", "vbp"], wide=casp["w"], top_tap=True)
     dev = band.add(cell, 0.0, "p", casp["w"], casp["l"], ["outn", "srcn"], ["vcp"], "vdd", lvt=True, sides=True,
                    top_tap=True)
     dev = band.add(cell, dev.right + 2.1, "p", src["w"], src["l"], ["srcn", "vdd", "srcp"], ["vbp", "vbp"], "vdd",
@@ -414,7 +471,8 @@ def ota():
     for band in bands:
         band.route(cell, channel)
         channel.tie(cell, band)
-    channel.draw(cell, ["gp", "gn", "outp", "outn", "cmfb", "vbt", "vbp", "vcp", "vcn", "vbn", "vdd", "vss"])
+    channel.draw(cell, ["gp", "gn", "outp", "outn", "cmfb", "vbt", "vbp", "vcp", "vcn", "vbn", "vdd", "vss"],
+                 pairs=[("gp", "gn"), ("outp", "outn"), ("foldp", "foldn"), ("sinkp", "sinkn")])
     return cell
 
 
@@ -433,8 +491,10 @@ def cmfb():
     for entry in size.values():
         entry["w"] = entry["w"] / entry["nf"]
 
-    # avg keeps its bottom plate's met3 clear of the other trunks, hence the two empty places
-    order = ["avg", "", "", "outp", "outn", "tail", "dump", "cmfb", "vcm", "vbp", "rstb", "vdd", "vss", "rst", "vbn"]
+    # avg keeps its bottom plate's met3 clear of the other trunks, hence the two empty places; outp and outn
+    # each sit between two vss trunks, and rstb comes early to keep its gate bus short
+    order = ["avg", "", "", "vss", "outp", "vss", "outn", "vss", "rstb", "tail", "dump", "cmfb", "vcm", "vbp",
+             "vdd", "rst", "vbn"]
     bands = []
     y = 0.0
 
@@ -451,7 +511,8 @@ def cmfb():
 
     # tail, averager reset switch and its dummy in the supply well
     tail, reset = size["xtail"], size["xrst"]
-    band = Band(y, ["outp", "avg", "outn", "tail", "vdd"], ["vbp", "rstb", "vdd"], wide=tail["w"])
+    band = Band(y, ["tail", "outp", "avg", "outn", "tail", "vdd"], ["vbp", "rstb", "vdd"], wide=tail["w"],
+                short=["rstb", "vdd"])
     tail_nets = ["vdd" if k % 2 == 0 else "tail" for k in range(tail["nf"] + 1)]
     dev = band.add(cell, 0.0, "p", tail["w"], tail["l"], tail_nets, ["vbp"] * tail["nf"], "vdd", lvt=True)
     band.add(cell, dev.right + 3.5, "p", reset["w"], reset["l"], ["outp", "avg", "outn"], ["rstb", "vdd"], "vdd", lvt=True)
@@ -496,7 +557,8 @@ def cmfb():
     for band in bands:
         band.route(cell, channel)
         channel.tie(cell, band)
-    channel.draw(cell, ["outp", "outn", "vcm", "cmfb", "vbp", "vbn", "vdd", "vss", "rst", "rstb"])
+    channel.draw(cell, ["outp", "outn", "vcm", "cmfb", "vbp", "vbn", "vdd", "vss", "rst", "rstb"],
+                 pairs=[("outp", "outn")], cover={"vss": ["outp"]})
     return cell
 
 

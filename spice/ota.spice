@@ -11,10 +11,10 @@ xin1 foldn gp tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=4
 xin2 foldp gn tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ gm/ID 16.6 at 6 uA, table pfet_01v8_lvt L=4 VGS=0.46, L 4 for gm*rds 220 at the fold
 
 * fixed sinks, 4.5 uA, two devices in series
-xsinkn1 foldn vbn sinkn vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ VDSAT 0.18 for L 40 in all, table nfet_01v8 L=20 VGS=0.725, 4.5 bias units
-xsinkn2 sinkn vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ lower half of the same stack
-xsinkp1 foldp vbn sinkp vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ VDSAT 0.18 for L 40 in all, table nfet_01v8 L=20 VGS=0.725, 4.5 bias units
-xsinkp2 sinkp vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ lower half of the same stack
+xsinkn1 foldn vbn sinkn vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ VDSAT 0.18 for L 40 in all, table nfet_01v8 L=20 VGS=0.725, 4.5 bias units
+xsinkn2 sinkn vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ lower half of the same stack
+xsinkp1 foldp vbn sinkp vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ VDSAT 0.18 for L 40 in all, table nfet_01v8 L=20 VGS=0.725, 4.5 bias units
+xsinkp2 sinkp vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=20 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ lower half of the same stack
 
 * controlled sinks, 2 uA each, copies of the CMFB diode made 5 % wider to make
 * up for the diode's larger VDS

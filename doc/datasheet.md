@@ -109,7 +109,7 @@ Recovery from a 100 mV differential electrode step (model, with the transistors 
 
 ## Area
 
-The OTA and the CMFB are drawn (layout/core.py). Their drawn areas, from signoff's figures in `signoff run signoff/core.toml`, are 36169 um2 for the OTA and 13615 um2 for the CMFB.
+The OTA and the CMFB are drawn (layout/core.py). Their drawn areas, from signoff's figures in `signoff run signoff/core.toml`, are 43081 um2 for the OTA and 14651 um2 for the CMFB.
 
 ![OTA layout](layout-ota.png)
 

@@ -4,32 +4,32 @@ The core is two cells, `ota` and `cmfb`, drawn by layout/core.py into build/gds/
 
 ## Structure
 
-Each cell is a column of bands. A band holds one or more devices with their fingers vertical, a tap stripe under the diffusion, met2 buses under the tap for sources and drains, and met2 buses over the gate contacts for the gates. Every source/drain stripe carries li and met1 down to its own bus, and every run of gates with the same net has one poly-contact strap and one met1 stub up to its bus. The buses run out to a channel of met3 trunks on the right of the cell, one trunk per net, and each port is labelled on its trunk. Only vss taps the substrate. The well of each PMOS group is tied to its own net (vdd, tail, or the middle node of an averager leak pair).
+Each cell is a column of bands. A band holds one or more devices with their fingers vertical, a tap stripe under the diffusion, met2 buses under the tap for sources and drains, and met2 buses over the gate contacts for the gates. Every source/drain stripe carries li and met1 down to its own bus, and every run of gates with the same net has one poly-contact strap and one met1 stub up to its bus. The buses run out to a channel of met3 trunks on the right of the cell, one trunk per net (two or three where trunks of one net flank a matched pair), and each port is labelled on its first trunk. Only vss taps the substrate, and a substrate ring at vss surrounds the well of the OTA's input pair and that of the CMFB's sense pair. The well of each PMOS group is tied to its own net (vdd, tail, or the middle node of an averager leak pair).
 
 The pictures doc/layout-ota.png and doc/layout-cmfb.png are generated from the GDS by `make layout-png` (layout/png.py, KLayout's Python module) and show wells, diffusion, poly, metals and MIM only.
 
-The lowest bus of every band is a static net (vss, vdd or tail), so no signal bus of one band runs beside a signal bus of the band below it. The fold and output buses are ordered as mirror images, so each fold node sees the same neighbours as its twin.
+The lowest bus of every band is a static net (vss, vdd or tail), so no signal bus of one band runs beside a signal bus of the band below it. The fold and output buses are ordered as mirror images, so each fold node sees the same neighbours as its twin. The gate buses of the input pair, the outputs of both cells and the sinks' centroids are matched as the note Symmetry of the drawn core describes.
 
 | Device | Arrangement |
 |---|---|
-| xin1, xin2 | 4 rows of 16 fingers (W 10 um, L 4 um), units of two fingers sharing a drain, ABBAABBA over BAABBAAB, one shorted dummy at each row end, one n-well at tail with a metal tap ring |
-| xsinkn1/2, xsinkp1/2 | 6 rows of 6 fingers (W 4 um, L 20 um); each row interleaves the n and p series stacks, which share their vss stripes |
+| xin1, xin2 | 4 rows of 16 fingers (W 10 um, L 4 um), units of two fingers sharing a drain, ABBAABBA over BAABBAAB, one shorted dummy at each row end, one n-well at tail with a metal tap ring, a tail bus over the last row, a substrate ring at vss outside the well |
+| xsinkn1/2, xsinkp1/2 | 8 rows of 4 fingers (W 4.5 um, L 20 um), one series stack a row (vss, X2, X1, X1, X2, vss) with a shorted dummy at each end, rows of the p and n stacks in the order pnnppnnp |
 | xctrln, xctrlp | one diffusion, drains outside, shared vss source in the middle |
 | xtail | 2 rows of 12 fingers (W 16 um, L 8 um) with vdd and tail stripes alternating, taps on three sides, in the vdd well |
 | xcasn1/2, xcasp1/2 | side by side, mirrored; the 16 um PMOS cascodes have taps on three sides |
 | xsrcn, xsrcp | one diffusion between the PMOS cascodes, shared vdd source in the middle, each drain next to its own cascode |
-| xsense, xref | AB over BA in units of two 20 um fingers, shorted dummies at the row ends, tail well with a metal tap ring |
+| xsense, xref | AB over BA in units of two 20 um fingers, shorted dummies at the row ends, tail well with a metal tap ring, substrate ring at vss |
 | xdump, xdiode | one diffusion, diode ties in li, shared vss source |
-| xrstp, xrstn | one diffusion sharing avg; the gate of the dummy xrstn goes to a vdd bus, so it is held off |
+| xrstp, xrstn | one diffusion sharing avg; the gate of the dummy xrstn goes to a vdd bus, so it is held off; both gate buses end at their trunks |
 | xleak1 to xleak8 | four back-to-back pairs, each in its own well tied to its middle node |
 | xavgp, xavgn | 16 x 16 um MIM side by side on one met3 bottplate (avg); top plates on met4 leave on opposite sides |
 
 | Cell | Area (um2) |
 |---|---|
-| ota | 36169 |
-| cmfb | 13615 |
+| ota | 43081 |
+| cmfb | 14651 |
 
-The areas are signoff's CELL.area_um2 figures from `signoff run signoff/core.toml`. The OTA is large mostly because of the sinks (36 fingers of 4 x 20 um), the tail (24 fingers of 16 x 8 um) and the met3 channel.
+The areas are signoff's CELL.area_um2 figures from `signoff run signoff/core.toml`. The OTA is large mostly because of the sinks (32 fingers of 4.5 x 20 um and 16 dummies), the tail (24 fingers of 16 x 8 um) and the met3 channel.
 
 ## Extracted parasitics
 
@@ -37,17 +37,17 @@ The figures below come from the extracted OTA of `signoff run signoff/core.toml`
 
 | Net | Wiring capacitance | Largest parts |
 |---|---|---|
-| foldn, foldp | 311 fF, 316 fF | 111 fF between the two folds, 60 fF to its own sink midpoint |
-| gp, gn | 178 fF, 181 fF | 50 fF to the other gate, 80 fF and 88 fF to tail |
-| outn, outp | 64 fF, 65 fF | 28 fF between the two outputs |
-| tail | 1027 fF | 700 fF to vss, mostly the pair's n-well |
-| vbt | 158 fF | 110 fF to vdd |
+| foldn, foldp | 376 fF, 378 fF | 136 fF between the two folds, 82 fF to its own sink midpoint |
+| gp, gn | 185 fF, 185 fF | 51 fF to the other gate, 89 fF to tail |
+| outn, outp | 69 fF, 69 fF | 31 fF and 30 fF to vss, 18 fF to vdd |
+| tail | 1072 fF | 738 fF to vss, mostly the pair's n-well |
+| vbt | 159 fF | 111 fF to vdd |
 
-The fold capacitance keeps the fold pole near the 2.5 MHz first estimated for this layout, far above the differential loop's crossing (9.7 kHz at ff_hot, below). The coupling from a gate to the opposite fold node is 2.1 fF on gp and 2.2 fF on gn. The two gates differ by 3 fF in total, mostly in their coupling to tail, which is well inside the roughly 30 fF that CMRR allows. The layout with the earlier narrow tail had the same difference (180 and 182 fF). The wider tail raised vbt from 48 fF and tail from 980 fF, and the folds, gates and outputs moved by less than 5 fF.
+The taller sink array raised the fold capacitance from 311 fF, which lowers the fold pole by at most a fifth from the 2.5 MHz first estimated for this layout, still far above the differential loop's crossing (9.7 kHz at ff_hot, below). The coupling from a gate to the opposite fold node is 2.1 fF on both gates. The two gates differ by 0.1 fF in total and by less than 0.01 fF to fixed nets. The first release gave gp 5.9 fF more than gn to fixed nets, which held CMRR near 71 dB (the note Symmetry of the drawn core). The wider tail raised vbt from 48 fF and tail from 980 fF.
 
 ## Figures on the extracted core
 
-Each bench below was run once with `signoff sim signoff/bioamp.toml BENCH --corner C --samples 0 --out build/layout/NAME`. The OTA and CMFB come from their extracted layout and every other block from its schematic, which signoff labels "on the schematic".
+The table below was measured on the first release's layout, and the note Symmetry of the drawn core gives the figures measured again after the symmetry changes. Each bench below was run once with `signoff sim signoff/bioamp.toml BENCH --corner C --samples 0 --out build/layout/NAME`. The OTA and CMFB come from their extracted layout and every other block from its schematic, which signoff labels "on the schematic".
 
 | Bench, corner | Figures | Row |
 |---|---|---|
