@@ -117,7 +117,7 @@ The drawn OTA and CMFB were read once more from their extracted netlists and wit
      - Covered by
    * - 20. CMRR at 50 Hz over 30 seeds at tt. 29 seeds read 70 to 71 dB because gp had 5.9 fF more than gn to fixed nets (3.6 fF to vss, 2.3 fF to vdd). The gate buses swapped places from row to row, which left gp as the top bus beside the tail band's vdd bus, and the gp trunk sat beside the empty space before the channel. The worst seed (59.5 dB) came from the bench's transient operating point, which Newton's method and both stepping methods had failed to replace.
      - moderate
-     - A tail bus over the pair's last row and gp and gn trunks side by side between two tail trunks, output buses and trunks in both cells on either side of a supply net, the sinks in 8 rows of one stack each with shorted dummies at the row ends and both centroids at the middle, and a substrate ring at vss around the pair's well. The gates now differ by less than 0.01 fF to fixed nets, and the 30 seeds read 96.4 to 119.6 dB (``signoff sim signoff/bioamp.toml cmrr --corner tt --samples 30``). The CMFB's outputs still differ by 3.4 fF, from the averager's leak band and top-plate leads.
+     - A tail bus over the pair's last row and gp and gn trunks side by side between two tail trunks, output buses and trunks in both cells on either side of a supply net, the sinks in 8 rows of one stack each with shorted dummies at the row ends and both centroids at the middle, and a substrate ring at vss around the pair's well. The gates now differ by less than 0.01 fF to fixed nets, and the 30 seeds read 96.4 to 119.6 dB (``signoff sim signoff/bioamp.toml cmrr --corner tt --samples 30``). The CMFB's outputs still differ by 3.4 fF, mostly from the averager's leak band.
      - ``cmrr`` over 30 seeds at tt, and the capacitance tables of the note Symmetry of the drawn core
    * - 21. rstb's met2 bus of 114 um drove one gate of 0.147 um², an antenna ratio near 540 against the kit's 400, and the gate bus of the dummy reset switch was as long. signoff runs no antenna rules.
      - moderate

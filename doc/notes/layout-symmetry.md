@@ -23,7 +23,7 @@ The OTA grew from 36169 to 43081 um2 and the CMFB from 13615 to 14651 um2 (CELL.
 
 ## Extracted capacitance
 
-Every figure below is the sum of the C lines between the two nets in the extracted netlists that `signoff run signoff/core.toml` leaves in build/signoff/core/netlists/ (extracted layout, parasitics "c"). Before is the first release's layout, after is this one. Nets with less than 0.01 fF on every side (vbp, vcp, vcn, vbn and cmfb for the gates, vbn, vcm and rst for the CMFB) are left out of the rows and kept in the sums.
+Every figure below is the sum of the C lines between the two nets in the extracted netlists that `signoff run signoff/core.toml` leaves in build/signoff/core/netlists/ (extracted layout, parasitics "c"). Before is the first release's layout, after is this one. Nets with 0.01 fF or less on every side (vbp, vcp, vcn, vbn and cmfb for the gates, vbp for the OTA's outputs, vbn, vcm and rst for the CMFB's) are left out of the rows and kept in the sums.
 
 OTA gates (fF):
 
@@ -60,9 +60,9 @@ CMFB outputs (fF):
 | sum of fixed nets | 21.93 | 19.76 | 22.90 | 26.26 |
 | every net | 66.31 | 69.32 | 72.88 | 74.80 |
 
-The gates now differ by less than 0.01 fF to fixed nets and by 0.1 fF in all. The OTA's outputs differ by 0.35 fF, against their 10 pF loads. Moving the output buses apart cut the coupling between outp and outn from 28 fF to 2 fF and raised their capacitance to vss and vdd by the same amount.
+The gates now differ by less than 0.01 fF to fixed nets and by 0.1 fF in all. The OTA's outputs differ by 0.35 fF, against their 10 pF loads. Moving the output buses apart cut the coupling between outp and outn from 28 fF to 2 fF and raised their capacitance to vss and vdd by about 30 fF each.
 
-The CMFB's outputs still differ by 3.4 fF, and the difference now comes from the averager's leak band and top-plate leads, which this change left as they were. In the leak band outn's bus lies beside the band's vdd bus and outp's does not (8.2 fF against 1.1 fF to vdd), and outp's top-plate lead runs over the top of the cell. A trial on a scratch copy with a second vdd bus above outp in the leak band gave 8.71 fF and 8.69 fF to vdd and left 1.1 fF more on outp to vss. The outputs are driven by the OTA, so this matters far less than the same difference at the gates.
+The CMFB's outputs still differ by 3.4 fF, mostly from the averager's leak band, which this change left as it was. There outn's bus lies beside the band's vdd bus and outp's does not (8.2 fF against 1.1 fF to vdd). An uncommitted trial with a second vdd bus above outp in the leak band, extracted by `signoff run signoff/core.toml`, gave 8.71 fF and 8.69 fF to vdd and left outp 1.1 fF more to vss, which was not traced further (outp's top-plate lead runs over the top of the cell, outn's between the leak band and the capacitors). The outputs are driven by the OTA, so this matters far less than the same difference at the gates.
 
 ## CMRR over 30 seeds
 
