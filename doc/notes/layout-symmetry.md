@@ -130,3 +130,14 @@ The script checks that the sky130A technology was loaded, that the cell was read
 | this one | 0 | 0 |
 
 The 20 entries of the first release lie on two buses, not one: rstb and the gate bus of the dummy switch xrstn, which is tied to vdd only through its trunk and so floats on metal2 as well. Both were about 114 um of met2 on a gate of 0.147 um2. The planted case tests/faults/cmfb_gate_bus_long.patch draws both buses across the whole band again, and tests/test_antenna.py applies it to a copy and requires `make antenna` to fail with errors in cmfb only.
+
+## Whole run on this layout
+
+`signoff run signoff/bioamp.toml -j 2` on this layout ended in SIGNOFF FAIL, and this layout must not be merged until the first two points below are solved.
+
+- The tran bench at ss_cold had not finished after signoff's 30 minutes, so the rows function and thd have no ss_cold figure. The same bench on the first release's layout (`signoff sim signoff/bioamp.toml tran --corner ss_cold --samples 0`) finished within 4 minutes with gain_db 39.91 and thd_dbc -89.8.
+- The model bench stopped at tt ("a sweep of 1 points is too short, 8 needed"), so model_thd and the stretch row dynamic_range have no figure. In the OTA deck's DC sweep the points at vdiff = ±20 mV came out with vid of the wrong sign (+0.70 uV at -20 mV, where about -0.44 uV fits the gain). That error is about the simulator's default voltage tolerance of 1 uV, so the fit's converged region shrank to the centre point.
+- thd_10hz_mismatch, which is listed as missed, read -45.2 dBc in seed 29 at ff_hot with 27 seeds over -60 dBc.
+- Every other row was met: cmrr 96.4 dB worst, supply current 24.36 uA, noise 4.39 uVrms at ff_hot, tail headroom 56.97 mV worst, differential and common-mode phase margins 90.34 and 74.2 degrees, ramp and enable settling 122.2 us and 83.7 us, and the planted faults were caught.
+
+A trial with the old sink arrangement and every other change of this layout made ota_open fail its operating point at ss_cold in `signoff run signoff/core.toml`, so the ss_cold operating point and transient look sensitive to small changes of the extracted OTA in general, rather than to one part of this layout. The cause was not found.
