@@ -140,4 +140,4 @@ The 20 entries of the first release lie on two buses, not one: rstb and the gate
 - thd_10hz_mismatch, which is listed as missed, read -45.2 dBc in seed 29 at ff_hot with 27 seeds over -60 dBc.
 - Every other row was met: cmrr 96.4 dB worst, supply current 24.36 uA, noise 4.39 uVrms at ff_hot, tail headroom 56.97 mV worst, differential and common-mode phase margins 90.34 and 74.2 degrees, ramp and enable settling 122.2 us and 83.7 us, and the planted faults were caught.
 
-A trial with the old sink arrangement and every other change of this layout made ota_open fail its operating point at ss_cold in `signoff run signoff/core.toml`, so the ss_cold operating point and transient look sensitive to small changes of the extracted OTA in general, rather than to one part of this layout. The cause was not found.
+A trial with the old sink arrangement and every other change of this layout made ota_open fail its operating point at ss_cold in `signoff run signoff/core.toml`, and its tran bench at ss_cold had not finished after 16 minutes when it was stopped, while the same bench on this layout was stopped after 21 minutes. The ss_cold operating point and transient therefore look sensitive to small changes of the extracted OTA in general, rather than to the new sinks alone. The cause was not found.
