@@ -105,7 +105,7 @@ Once the first circuit met every locked row at the three corners on the schemati
 Review of the drawn core
 ------------------------
 
-With the OTA and the CMFB drawn and extracted, the whole amplifier was read again against its first release: the main job was run on a clean clone, the extracted capacitances of the core were compared net by net, and recovery from overloads was worked through on the schematic. Each case below was simulated or measured on the drawn core.
+With the OTA and the CMFB drawn and extracted, the whole amplifier was read again against its first release: the main job was run on a clean clone, the extracted capacitances of the core were compared net by net, the drawn cells went through Magic's antenna check, and recovery from overloads was worked through on the schematic. Each case below was simulated or measured with the OTA and the CMFB extracted.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,14 @@ With the OTA and the CMFB drawn and extracted, the whole amplifier was read agai
      - Severity
      - Fix
      - Covered by
+   * - 20. CMRR at 50 Hz over 30 seeds at tt. 29 seeds read 70 to 71 dB because gp had 5.9 fF more than gn to fixed nets (3.6 fF to vss, 2.3 fF to vdd). The gate buses swapped places from row to row, which left gp as the top bus beside the tail band's vdd bus, and the gp trunk sat beside the empty space before the channel. The worst seed (59.5 dB) came from the bench's transient operating point, which Newton's method and both stepping methods had failed to replace.
+     - moderate
+     - A tail bus over the pair's last row and gp and gn trunks side by side between two tail trunks, output buses and trunks in both cells on either side of a supply net, the sinks in 8 rows of one stack each with shorted dummies at the row ends and both centroids at the middle, and a substrate ring at vss around the pair's well. The gates now differ by less than 0.01 fF to fixed nets, and the 30 seeds read 96.4 to 119.6 dB (``signoff sim signoff/bioamp.toml cmrr --corner tt --samples 30``). The CMFB's outputs still differ by 3.4 fF, mostly from the averager's leak band.
+     - ``cmrr`` over 30 seeds at tt, and the capacitance tables of the note Symmetry of the drawn core
+   * - 21. rstb's met2 bus of 114 um drove one gate of 0.147 um², an antenna ratio near 540 against the kit's 400, and the gate bus of the dummy reset switch was as long. signoff runs no antenna rules.
+     - moderate
+     - Both gate buses run from their gate to their trunk only (31 um and 38.5 um). ``make antenna`` runs Magic's antenna check on every drawn cell and fails on any violation, a missing feedback file or a run that did not load the kit's technology. A 'tool:' row in signoff/pending says that this check stands in.
+     - ``make antenna`` (part of ``make test``) with its planted case tests/faults/cmfb_gate_bus_long.patch in tests/test_antenna.py
    * - 24. ``make``, the main job, stopped with exit 2 at the headroom bench at tt, because the tail current stayed within 1% over the bench's whole 0.15 V sweep there.
      - moderate
      - The sweep runs in stages of 0.15 V up to 0.45 V and adds a stage only while no 1% crossing has been found. At tt the margin is 200.1 mV (tail limit 203.6 mV), and at ss_cold the figures are unchanged (64.31 mV at the nominal sample).
