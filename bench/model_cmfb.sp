@@ -18,10 +18,12 @@ vside outp oc dc 0 ac 0.5 sin(0 0.6 1m)
 eside outn oc outp oc -1
 
 
-.nodeset v(xcmfb.avg)={vdd/2} v(xcmfb.joinp)={vdd/2} v(xcmfb.joinn)={vdd/2}
+.nodeset v(xcmfb.avg)={vdd/2} v(avgwellp)={vdd/2} v(avgwelln)={vdd/2}
 
 xbias iref en vbt vbp vcp vcn vbn vcm vdd 0 bias
-xcmfb outp outn vcm cmfb vbp vbn vdd 0 rst rstb cmfb
+xcmfb outp outn vcm cmfb vbp vbn vdd 0 rst rstb avgwellp avgwelln cmfb
+xdavgp 0 avgwellp sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7
+xdavgn 0 avgwelln sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7
 
 .control
 set wr_singlescale

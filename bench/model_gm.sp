@@ -24,7 +24,9 @@ vcmac vcmin vcm dc 0 ac 0
 
 xbias iref en vbt vbp vcp vcn vbn vcm vdd 0 bias
 xota gp gn outp outn cmfb vbt vbp vcp vcn vbn vdd 0 ota
-xcmfb outp outn vcmin cmfb vbp vbn vdd 0 rst rstb cmfb
+xcmfb outp outn vcmin cmfb vbp vbn vdd 0 rst rstb avgwellp avgwelln cmfb
+xdavgp 0 avgwellp sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7
+xdavgn 0 avgwelln sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7
 
 .control
 set wr_singlescale

@@ -24,10 +24,12 @@ voutn outn heldn dc 0
 vgp gp 0 {vdd/2}
 vgn gn 0 {vdd/2}
 
-.nodeset v(xcmfb.avg)={vdd/2} v(xcmfb.joinp)={vdd/2} v(xcmfb.joinn)={vdd/2}
+.nodeset v(xcmfb.avg)={vdd/2} v(avgwellp)={vdd/2} v(avgwelln)={vdd/2}
 xbias iref en vbt vbp vcp vcn vbn vcm vdd 0 bias
 xota gp gn outp outn cmfb vbt vbp vcp vcn vbn vdd 0 ota
-xcmfb outp outn vcm cmfb vbp vbn vdd 0 rst rstb cmfb
+xcmfb outp outn vcm cmfb vbp vbn vdd 0 rst rstb avgwellp avgwelln cmfb
+xdavgp 0 avgwellp sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7
+xdavgn 0 avgwelln sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7
 
 .control
 set wr_singlescale

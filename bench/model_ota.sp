@@ -11,11 +11,13 @@ vrst rst 0 0
 vrstb rstb 0 {vdd}
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(gp)={vdd/2} v(gn)={vdd/2}
-.nodeset v(xcmfb.avg)={vdd/2} v(xcmfb.joinp)={vdd/2} v(xcmfb.joinn)={vdd/2}
+.nodeset v(xcmfb.avg)={vdd/2} v(avgwellp)={vdd/2} v(avgwelln)={vdd/2}
 
 xbias iref en vbt vbp vcp vcn vbn vcm vdd 0 bias
 xota gp gn outp outn cmfb vbt vbp vcp vcn vbn vdd 0 ota
-xcmfb outp outn vcm cmfb vbp vbn vdd 0 rst rstb cmfb
+xcmfb outp outn vcm cmfb vbp vbn vdd 0 rst rstb avgwellp avgwelln cmfb
+xdavgp 0 avgwellp sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7
+xdavgn 0 avgwelln sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7
 cloadp outp 0 10p
 cloadn outn 0 10p
 

@@ -9,15 +9,19 @@ Summing-node elements, admittance for the noise correction
 * pseudo-resistor's inner nodes unsettled.
 .include $ROOT/spice/bioamp.spice
 * As in the element bench, the stack's operating point at ss_cold converges only with reltol 1e-2
-* and more iterations.
+* and more iterations, and with every voltage shifted down by VDD/2 (mid-supply at 0 V, the
+* substrate and the switch's low rail at -VDD/2). Each junction sees the same bias as in the
+* amplifier.
 .option gmin=1e-18 abstol=1e-18 itl1=2000 reltol=1e-2
 
-vdd vdd 0 {vdd}
-vcm cm 0 {vdd/2}
-* pseudo-resistor and switch on one summing node, driven together
-vsum sum cm dc 0 ac 1
-xpr sum cm 0 pseudores
-xsw sum cm 0 vdd cm vdd 0 resetswitch
+vhigh high 0 {vdd/2}
+vlow low 0 {-vdd/2}
+* pseudo-resistor and switch on one summing node, driven together through a noiseless 1 Meg,
+* without which Newton fails at ss_cold even shifted (far below 1/Re(Y) at every frequency)
+vsum drive 0 dc 0 ac 1
+rsum drive sum 1meg noisy=0
+xpr sum 0 low pseudores
+xsw sum 0 low high 0 high low resetswitch
 * input capacitor
 vcin cin 0 dc 0 ac 1
 xcin cin 0 capin
@@ -26,9 +30,9 @@ xcin cin 0 capin
 op
 * A failed operating point falls back to a transient one that leaves the stack far from mid-supply.
 * Referencing an undefined vector then stops the run with an error instead of writing false data.
-let settled = abs(v(xpr.w4) - v(cm)) lt 0.1
+let settled = abs(v(xpr.w8)) lt 0.1
 if settled = 0
-  echo "noise_replica operating point failed: v(xpr.w4) = $&v(xpr.w4)"
+  echo "noise_replica operating point failed: v(xpr.w8) = $&v(xpr.w8)"
   let failed = no_such_vector
 end
 ac dec 20 10 20k

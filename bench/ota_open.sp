@@ -1,8 +1,9 @@
 OTA open-loop gain with its own CMFB and bias generator
 
 * The averager inside the CMFB is set through teraohm devices, so the default
-* gmin and abstol would decide its operating point.
-.option gmin=1e-18 abstol=1e-18
+* gmin and abstol would decide its operating point. At ss_cold the averager's pairs conduct
+* about 1e-15 S, and the operating point with the outputs apart needs more iterations.
+.option gmin=1e-18 abstol=1e-18 itl1=2000
 
 vdd vdd 0 {vdd}
 
@@ -12,7 +13,7 @@ vdd vdd 0 {vdd}
 * need their own guess as well, because their teraohm paths leave Newton's method
 * no slope to follow at ss_cold.
 .nodeset v(outp)={vdd/2+0.25} v(outn)={vdd/2-0.25} v(gp)={vdd/2} v(gn)={vdd/2}
-.nodeset v(xcmfb.avg)={vdd/2} v(xcmfb.joinp)={vdd/2+0.125} v(xcmfb.joinn)={vdd/2-0.125}
+.nodeset v(xcmfb.avg)={vdd/2} v(avgwellp)={vdd/2+0.125} v(avgwelln)={vdd/2-0.125}
 
 * reference current and enable
 iref 0 iref dc 1u
@@ -27,7 +28,9 @@ vrstb rstb 0 {vdd}
 
 xbias iref en vbt vbp vcp vcn vbn vcm vdd 0 bias
 xota gp gn outp outn cmfb vbt vbp vcp vcn vbn vdd 0 ota
-xcmfb outp outn vcm cmfb vbp vbn vdd 0 rst rstb cmfb
+xcmfb outp outn vcm cmfb vbp vbn vdd 0 rst rstb avgwellp avgwelln cmfb
+xdavgp 0 avgwellp sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7
+xdavgn 0 avgwelln sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7
 cloadp outp 0 10p
 cloadn outn 0 10p
 

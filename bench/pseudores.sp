@@ -4,15 +4,20 @@ Pseudo-resistor element: conductance, noise, third harmonic and well leakage
 * At tt and ff_hot every figure agrees within 0.1% with the default reltol.
 .option gmin=1e-18 abstol=1e-18 itl1=2000 reltol=1e-2
 
+* Every voltage is shifted down by VDD/2, so the stack sits at 0 V and the substrate at -VDD/2. The
+* bias across each junction is the same, and the sixteen-unit stack then finds its operating point at
+* ss_cold, which it does not at mid-supply (pseudo-resistor operating point note).
+vsub sub 0 {-vdd/2}
+
 * summing-node end held at mid-supply through a noiseless 1 Meg, so v(a) reads its noise current
-vmid mid 0 {vdd/2}
+vmid mid 0 0
 rsense mid a 1meg noisy=0
 
 * output end driven through a small source resistance
-vdrive drive 0 dc {vdd/2} ac 1 sin({vdd/2} 0.25 1k)
+vdrive drive 0 dc 0 ac 1 sin(0 0.25 1k)
 rsource drive b 1k noisy=0
 
-xdut a b 0 pseudores
+xdut a b sub pseudores
 
 * temperature for 4kT
 btemp celsius 0 v=temper
@@ -22,9 +27,9 @@ op
 
 * A failed operating point falls back to a transient one that leaves the stack far from mid-supply.
 * Referencing an undefined vector then stops the run with an error instead of printing false figures.
-let settled = abs(v(xdut.w4) - v(a)) lt 0.1
+let settled = abs(v(xdut.w8) - v(a)) lt 0.1
 if settled = 0
-  echo "pseudores operating point failed: v(xdut.w4) = $&v(xdut.w4)"
+  echo "pseudores operating point failed: v(xdut.w8) = $&v(xdut.w8)"
   let failed = no_such_vector
 end
 

@@ -427,8 +427,8 @@ def cmfb():
         "xsense": dict(w=80, l=2, nf=4),        # xsense and xref
         "xdiode": dict(w=8, l=16, nf=1),        # xdiode and xdump
         "xrst": dict(w=0.42, l=0.35, nf=1),     # xrstp and xrstn
-        "xleak": dict(w=0.42, l=8, nf=1),       # xleakp1 to xleakn4
-        "xavg": dict(w=16, l=16, nf=1),         # MIM, xavgp and xavgn
+        "xleak": dict(w=0.42, l=0.37, nf=1),    # xleakp1 to xleakn2
+        "xavg": dict(w=30, l=30, nf=1),         # MIM, xavgp1 to xavgn2
     }
     for entry in size.values():
         entry["w"] = entry["w"] / entry["nf"]
@@ -459,36 +459,55 @@ def cmfb():
     bands.append(band)
     y = band.top + 0.7
 
-    # averager leak pairs, each pair in its own well tied to its middle node
+    # averager pairs, one a side, each in its own well tied to its middle node (a port, for its diode)
     leak = size["xleak"]
-    band = Band(y, ["outp", "joinp", "avg", "joinn", "outn", "vdd"], [], wide=leak["w"])
-    for x, nets, middle in ((0.0, ["outp", "midp1", "joinp"], "midp1"), (22.0, ["joinp", "midp2", "avg"], "midp2"),
-                            (44.0, ["avg", "midn2", "joinn"], "midn2"), (66.0, ["joinn", "midn1", "outn"], "midn1")):
-        dev = band.add(cell, x, "p", leak["w"], leak["l"], nets, [middle, middle], middle, lvt=True)
+    band = Band(y, ["outp", "avg", "outn", "wellp", "welln"], [], wide=leak["w"])
+    for x, nets, middle in ((4.0, ["outp", "wellp", "avg"], "wellp"), (12.0, ["avg", "welln", "outn"], "welln")):
+        dev = band.add(cell, x, "p", leak["w"], leak["l"], nets, [middle, middle], middle)
         well(cell, [dev])
     bands.append(band)
     y = band.top + 4.0
 
     channel = Channel(channel_start(bands), order)
 
-    # averager capacitors side by side on one bottom plate (avg), top plates outp and outn on met4
+    # averager capacitors, two in series a side: a bottom plate (wellp below, welln above) under the
+    # output's top plate on the left and avg's on the right
     side = size["xavg"]["w"]
-    plate_left, plate_bottom = 2.0, y
+    plate_left = 2.0
     lefts = (plate_left, plate_left + side + 2.0)
-    rect(cell, MET3, plate_left - 0.14, plate_bottom - 0.14, lefts[1] + side + 0.14, plate_bottom + side + 0.14)
-    for left in lefts:
-        rect(cell, CAPM, left, plate_bottom, left + side, plate_bottom + side)
-        rect(cell, MET4, left, plate_bottom, left + side, plate_bottom + side)
-        for x in cuts(left, left + side, 0.2, 2.0, 0.6):
-            for yc in cuts(plate_bottom, plate_bottom + side, 0.2, 2.0, 0.6):
-                square(cell, VIA3, x, yc, 0.2)
-    middle = snap(plate_bottom + side / 2)
-    rect(cell, MET3, lefts[1] + side, middle - 0.3, channel.x["avg"] + TRUNK_W / 2, middle + 0.3)
+    bottoms = (y, snap(y + side + 4.0))
+    for bottom in bottoms:
+        rect(cell, MET3, plate_left - 0.14, bottom - 0.14, lefts[1] + side + 0.14, bottom + side + 0.14)
+        for left in lefts:
+            rect(cell, CAPM, left, bottom, left + side, bottom + side)
+            rect(cell, MET4, left, bottom, left + side, bottom + side)
+            for x in cuts(left, left + side, 0.2, 2.0, 0.6):
+                for yc in cuts(bottom, bottom + side, 0.2, 2.0, 0.6):
+                    square(cell, VIA3, x, yc, 0.2)
+
+    # plates down to the pairs' middle buses: wellp straight below, welln up the left side
+    strap_p, strap_n = 10.0, -0.5
+    rect(cell, MET3, strap_p - 0.3, band.bus["wellp"], strap_p + 0.3, bottoms[0])
+    via2(cell, strap_p, band.bus["wellp"])
+    label(cell, MET3, "wellp", strap_p, (band.bus["wellp"] + bottoms[0]) / 2)
+    rect(cell, MET3, strap_n - 0.3, band.bus["welln"], strap_n + 0.3, bottoms[1] + side / 2 + 0.3)
+    rect(cell, MET3, strap_n - 0.3, bottoms[1] + side / 2 - 0.3, plate_left, bottoms[1] + side / 2 + 0.3)
+    via2(cell, strap_n, band.bus["welln"])
+    label(cell, MET3, "welln", strap_n, (band.bus["welln"] + bottoms[0]) / 2)
+
+    # avg's two top plates joined on the right, out to the avg trunk
+    xc = lefts[1] + side / 2
+    rect(cell, MET4, xc - 1.0, bottoms[0] + side / 2, xc + 1.0, bottoms[1] + side / 2)
+    middle = snap(bottoms[0] + side / 2)
+    rect(cell, MET4, lefts[1] + side, middle - 0.5, channel.x["avg"] + 0.5, middle + 0.5)
+    via3(cell, channel.x["avg"], middle)
     channel.points["avg"].append(middle)
-    high, low = snap(plate_bottom + side + 2.0), snap(plate_bottom - 2.0)
-    for left, net, yc in ((lefts[0], "outp", high), (lefts[1], "outn", low)):
-        xc = left + side / 2
-        rect(cell, MET4, xc - 1.0, yc, xc + 1.0, plate_bottom + side / 2)
+
+    # output top plates out to their trunks, outp below the array and outn above it
+    high, low = snap(bottoms[1] + side + 2.0), snap(bottoms[0] - 2.0)
+    for bottom, net, yc in ((bottoms[0], "outp", low), (bottoms[1], "outn", high)):
+        xc = lefts[0] + side / 2
+        rect(cell, MET4, xc - 1.0, yc, xc + 1.0, bottom + side / 2)
         rect(cell, MET4, xc - 1.0, yc - 0.5, channel.x[net] + 0.5, yc + 0.5)
         via3(cell, channel.x[net], yc)
         channel.points[net].append(yc)

@@ -17,7 +17,11 @@ xreset en vbn rst rstb vdd vss reset
 
 * core
 xota gatep gaten outp outn cmfbin vbtota vbp vcp vcn vbn vddota vss ota
-xcmfb outp outn vcm cmfbout vbp vbn vdd vss rst rstb cmfb
+xcmfb outp outn vcm cmfbout vbp vbn vdd vss rst rstb avgwellp avgwelln cmfb
+
+* junctions of the averager's wells to the substrate, which the drawn cmfb cannot carry
+xdavgp vss avgwellp sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7 $ drawn well 3.74 x 2.62 um
+xdavgn vss avgwelln sky130_fd_pr__model__parasitic__diode_pd2nw area=9.8 perim=12.7
 
 * input and feedback capacitors
 xcinp inp sump capin

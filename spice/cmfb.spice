@@ -1,20 +1,25 @@
 * Common-mode feedback amplifier with a capacitive averager
 
-.subckt cmfb outp outn vcm cmfb vbp vbn vdd vss rst rstb
+.subckt cmfb outp outn vcm cmfb vbp vbn vdd vss rst rstb wellp welln
 
-* capacitive averager
-xavgp outp avg sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, MIM at 2 fF/um2
-xavgn outn avg sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF
+* Capacitive averager, two MIMs in series a side. The middle node of each side is also the gate,
+* well and shared diffusion of a back-to-back pfet_01v8 pair across the two MIMs, which sets the DC
+* level of avg. The pair's well (wellp, welln) is a port, because its junction to the substrate is
+* in bioamp_loops (Magic extracts no well diode).
+* Corner of the averager at ff_hot: 1/(2 pi 330 Gohm 0.9 pF), about 0.5 Hz, so at 10 Hz the MIMs set
+* avg and the pairs carry a twentieth of the current. Each well leaks about 30 fA at ff_hot, which
+* lowers avg by about 30 fA times half a pair, near 5 mV. A chain of pairs would multiply that.
+xavgp1 outp wellp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, 0.9 pF a side in series
+xavgp2 avg wellp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xavgn1 outn welln sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xavgn2 avg welln sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* DC path of the averager, two back-to-back PMOS pairs a side, each in its own well
-xleakp1 outp midp1 midp1 midp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off at VGS 0, 0.24 Tohm at tt and 1.4 Gohm at ff_hot a pair
-xleakp2 joinp midp1 midp1 midp1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleakp3 joinp midp2 midp2 midp2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleakp4 avg midp2 midp2 midp2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleakn1 outn midn1 midn1 midn1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two pairs keep the differential load above 5 Gohm at ff_hot
-xleakn2 joinn midn1 midn1 midn1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleakn3 joinn midn2 midn2 midn2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xleakn4 avg midn2 midn2 midn2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DC path, one back-to-back pair a side, each across one MIM, so the MIMs hold its well at the
+* midpoint and neither half pumps charge
+xleakp1 outp wellp wellp wellp sky130_fd_pr__pfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 330 Gohm a pair at ff_hot, 36 Tohm at tt
+xleakp2 avg wellp wellp wellp sky130_fd_pr__pfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleakn1 outn welln welln welln sky130_fd_pr__pfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xleakn2 avg welln welln welln sky130_fd_pr__pfet_01v8 w=0.42 l=0.37 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * The averager is tied to outp while rst is high, because otherwise the sense node can sit tens
 * of mV off the output mean for seconds after power-up. Tying it to both outputs would short

@@ -1,6 +1,6 @@
 # THD at 10 Hz over mismatch at ff_hot
 
-At ff_hot the pseudo-resistor is resistive at 10 Hz and carries about a seventh of the feedback current, so its nonlinearity reaches the output. The nominal THD there is -64.4 dBc, almost all third harmonic. Over the 30 fixed seeds 27 samples exceed -60 dBc on the extracted core and the worst reads -48.3 dBc, now mostly second harmonic (28 samples and -47.8 dBc on the schematic). The row thd_10hz_mismatch is missed, and the design is unchanged.
+At ff_hot the pseudo-resistor is resistive at 10 Hz and carries about a seventh of the feedback current, so its nonlinearity reaches the output. The nominal THD there is -64.4 dBc, almost all third harmonic. Over the 30 fixed seeds 27 samples exceed -60 dBc on the extracted core and the worst reads -48.3 dBc, now mostly second harmonic (28 samples and -47.8 dBc on the schematic). The row thd_10hz_mismatch was missed with that stack. The stack and the CMFB averager were resized afterwards (see Fix at the end).
 
 ## Cause
 
@@ -36,3 +36,7 @@ With 16 units and two devices a half, the other benches gave gain 39.92, 39.93 a
 The row needs both a pseudo-resistor whose even harmonics sit near -70 dBc in the mean and an averager that holds the output common mode at 10 Hz. A longer stack also needs benches that find the stack's operating point at ss_cold, of which the shifted reference is half.
 
 The figures for the committed stack come from `signoff sim signoff/bioamp.toml tran10 --corner ff_hot --samples 30 -j 2`, on the extracted core and, with `--schematic`, on the schematic. The rest of this note is from the schematic. The 12-unit, the single-device 16-unit and the drawn two-device 16-unit stacks ran through the same command with the stack in spice/pseudores.spice, and the other rows of the table on copies of the committed seeds' run folders with the subcircuit replaced and ngspice run by hand. The conductances come from the pseudores element bench, run the same way. None of these stacks was committed.
+
+## Fix
+
+The stack is now sixteen units with two pfet_01v8 in parallel a half (W 0.42 um, L 0.33 um), about 0.75 pS at ff_hot, so it carries less of the feedback current at 10 Hz as well, and the CMFB averager's corner is near 0.5 Hz at ff_hot (core-averager-10hz.md). Over the 30 seeds at ff_hot the worst THD at 10 Hz is -67.5 dBc on the extracted core (-65.3 dBc on the schematic), with a power mean of -73.0 dBc. The element bench and the noise replica run with every voltage shifted down by VDD/2, which fixes their operating points at ss_cold. The hot-corner sizing note gives the figures at each corner and the commands.

@@ -4,7 +4,7 @@ The core is two cells, `ota` and `cmfb`, drawn by layout/core.py into build/gds/
 
 ## Structure
 
-Each cell is a column of bands. A band holds one or more devices with their fingers vertical, a tap stripe under the diffusion, met2 buses under the tap for sources and drains, and met2 buses over the gate contacts for the gates. Every source/drain stripe carries li and met1 down to its own bus, and every run of gates with the same net has one poly-contact strap and one met1 stub up to its bus. The buses run out to a channel of met3 trunks on the right of the cell, one trunk per net, and each port is labelled on its trunk. Only vss taps the substrate. The well of each PMOS group is tied to its own net (vdd, tail, or the middle node of an averager leak pair).
+Each cell is a column of bands. A band holds one or more devices with their fingers vertical, a tap stripe under the diffusion, met2 buses under the tap for sources and drains, and met2 buses over the gate contacts for the gates. Every source/drain stripe carries li and met1 down to its own bus, and every run of gates with the same net has one poly-contact strap and one met1 stub up to its bus. The buses run out to a channel of met3 trunks on the right of the cell, one trunk per net, and each port is labelled on its trunk. Only vss taps the substrate. The well of each PMOS group is tied to its own net (vdd, tail, or the middle node of an averager pair, which is a port of cmfb so that its junction to the substrate can sit in bioamp_loops).
 
 The pictures doc/layout-ota.png and doc/layout-cmfb.png are generated from the GDS by `make layout-png` (layout/png.py, KLayout's Python module) and show wells, diffusion, poly, metals and MIM only.
 
@@ -21,13 +21,13 @@ The lowest bus of every band is a static net (vss, vdd or tail), so no signal bu
 | xsense, xref | AB over BA in units of two 20 um fingers, shorted dummies at the row ends, tail well with a metal tap ring |
 | xdump, xdiode | one diffusion, diode ties in li, shared vss source |
 | xrstp, xrstn | one diffusion sharing avg; the gate of the dummy xrstn goes to a vdd bus, so it is held off |
-| xleak1 to xleak8 | four back-to-back pairs, each in its own well tied to its middle node |
-| xavgp, xavgn | 16 x 16 um MIM side by side on one met3 bottplate (avg); top plates on met4 leave on opposite sides |
+| xleakp1/2, xleakn1/2 | one back-to-back pfet_01v8 pair a side (W 0.42 um, L 0.37 um), each pair one diffusion in its own well tied to its middle node (wellp, welln) |
+| xavgp1/2, xavgn1/2 | 30 x 30 um MIMs in a 2 x 2 array, one met3 bottom plate a row (wellp below, welln above, each strapped down to its pair's bus); the output's top plate on the left, avg's on the right, avg's two plates joined on met4 |
 
 | Cell | Area (um2) |
 |---|---|
 | ota | 36169 |
-| cmfb | 13615 |
+| cmfb | 17537 |
 
 The areas are signoff's CELL.area_um2 figures from `signoff run signoff/core.toml`. The OTA is large mostly because of the sinks (36 fingers of 4 x 20 um), the tail (24 fingers of 16 x 8 um) and the met3 channel.
 
@@ -67,6 +67,6 @@ The headroom bench first stopped on both netlists, because the start-up transien
 
 **Asymmetric couplings from the bus order.** In the first extraction foldp had 42 fF to vbn and foldn 5 fF, gn had 15 fF to foldn while gp had 8 fF to foldp, and outp had 7.5 fF to vbn and vbp where outn had 0.2 fF. The cause was the top gate bus of one band running beside the bottom source/drain bus of the next. With a static net as the lowest bus of every band and mirrored fold and output buses, the pairs match within 0.3 fF.
 
-**Open-loop operating point at ss_cold.** The ota_open bench voided its ss_cold run on the schematic as well as on the layout, because the operating point with the outputs 0.5 V apart fell back to a transient operating point that left the averager's teraohm nodes unsettled (swing 0.563 V). A nodeset on avg, joinp and joinn (VDD/2 and ±0.125 V) lets Newton's method converge, and the 0.5 V check still guards the result.
+**Open-loop operating point at ss_cold.** The ota_open bench voided its ss_cold run on the schematic as well as on the layout, because the operating point with the outputs 0.5 V apart fell back to a transient operating point that left the averager's teraohm nodes unsettled (swing 0.563 V). A nodeset on avg, joinp and joinn (VDD/2 and ±0.125 V) lets Newton's method converge, and the 0.5 V check still guards the result. With the averager's single pfet_01v8 pair a side (about 1e-15 S at ss_cold) the nodeset moved to avg and the pairs' wells, and the bench also needs itl1 = 2000 there.
 
 **The bias generator in the core configuration.** Listed as a cell with `layout = ""`, it made signoff report the row as not measured ("bias has no layout yet"). signoff/core.toml therefore lists only the two drawn cells and brings in spice/bias.spice as a plain include.
