@@ -32,6 +32,13 @@ OTA and CMFB from their extracted layout, every other block from its schematic, 
 | Output CM error, 30 seeds (mV) | 5.28 worst | | | the same run |
 | Reset offset, 30 seeds (mV) | 1.49 worst | | | the same run |
 | Open-loop gain, ota_open (dB) | 93.17 | 93.14 | 93.00 | `signoff run signoff/core.toml` |
+| THD at 1 kHz, nominal (dBc) | -94.0 | | -92.1 | tt from the 30-seed run below, ff_hot from `signoff sim signoff/bioamp.toml tran --corner ff_hot,ss_cold` |
+| THD at 1 kHz, 30 seeds (dBc) | | | -63.8 worst | the same run, whose ss_cold seeds were stopped (no row sits here) |
+| CM loop phase margin (deg) | 74.6 | 74.2 | 74.9 | `signoff sim signoff/bioamp.toml loop_cm --corner C` |
+| Differential loop phase margin (deg) | 91.1 | 91.3 | 90.3 | `signoff sim signoff/bioamp.toml loop_dm --corner tt,ss_cold,ff_hot` |
+| Supply current (uA) | 24.36 | | | `signoff sim signoff/bioamp.toml idd --corner tt` |
+| Settling after a 2 ms supply ramp, ecm 0, 0.5, 1 (us) | | 121.7 to 122.0 | | `signoff sim signoff/bioamp.toml ramp --corner ss_cold -j 2` |
+| Settling after enable, ecm 0, 0.5, 1 (us) | | 83.5 to 83.7 | | `signoff sim signoff/bioamp.toml enable --corner ss_cold -j 2` |
 
 On the schematic the THD at 10 Hz over the 30 seeds is -65.3 dBc worst and -72.4 dBc in the power mean (`... tran10 --corner ff_hot --samples 30 -j 2 --schematic`). The power mean is 10 log10 of the mean of the 30 seeds' THD as a power ratio, read from values.csv in the run folder.
 
