@@ -6,7 +6,7 @@
 * well and shared diffusion of a back-to-back pfet_01v8 pair across the two MIMs, which sets the DC
 * level of avg. The pair's well (wellp, welln) is a port, because its junction to the substrate is
 * in bioamp_loops (Magic extracts no well diode).
-* Corner of the averager at ff_hot: 1/(2 pi 330 Gohm 0.9 pF), about 0.5 Hz, so at 10 Hz the MIMs set
+* Corner of the averager at ff_hot: 1/(2 pi 320 Gohm 0.9 pF), about 0.6 Hz, so at 10 Hz the MIMs set
 * avg and the pairs carry a twentieth of the current. Each well leaks about 30 fA at ff_hot, which
 * lowers avg by about 3 mV, and a chain of pairs would raise that with the square of its length.
 xavgp1 outp wellp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, 0.9 pF a side in series

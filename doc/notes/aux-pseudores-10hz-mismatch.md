@@ -39,4 +39,4 @@ The figures for the committed stack come from `signoff sim signoff/bioamp.toml t
 
 ## Fix
 
-The stack is now sixteen units with two pfet_01v8 in parallel a half (W 0.42 um, L 0.33 um), about 0.75 pS at ff_hot, so it carries less of the feedback current at 10 Hz as well, and the CMFB averager's corner is near 0.5 Hz at ff_hot (core-averager-10hz.md). Over the 30 seeds at ff_hot the worst THD at 10 Hz is -67.5 dBc on the extracted core (-65.3 dBc on the schematic), with a power mean of -73.0 dBc. The element bench and the noise replica run with every voltage shifted down by VDD/2, which fixes their operating points at ss_cold. The hot-corner sizing note gives the figures at each corner and the commands.
+The stack is now sixteen units with two pfet_01v8 in parallel a half (W 0.42 um, L 0.33 um), about 0.75 pS at ff_hot, so it carries less of the feedback current at 10 Hz as well, and the CMFB averager's corner is near 0.6 Hz at ff_hot (see the note on the CMFB averager resistive at 10 Hz). Over the 30 seeds at ff_hot the worst THD at 10 Hz is -67.5 dBc on the extracted core (-65.3 dBc on the schematic), with a power mean of -73.0 dBc. The element bench and the noise replica run with every voltage shifted down by VDD/2, which fixes their operating points at ss_cold. The hot-corner sizing note gives the figures at each corner and the commands.

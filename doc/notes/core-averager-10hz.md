@@ -6,6 +6,6 @@ Cause: each leg of the averager's DC path is about 2.8 Gohm at ff_hot, against 0
 
 Copies of the seeds' decks with the averager's DC path cut (each leg's last device tied back to its own output) show its share. The excursion fell to 10 mV. With a 16-unit pseudo-resistor and its own mismatch switched off, the worst of 30 seeds was -66.4 dBc, and single seeds moved from -53.7 to -68.6 dBc when the path was cut.
 
-Fix: each side of the averager is now one back-to-back pfet_01v8 pair (W 0.42 um, L 0.37 um, about 330 Gohm at ff_hot) across two 30 x 30 um MIMs in series, whose middle node is the pair's gate, well and shared diffusion. The averager's corner at ff_hot is about 0.5 Hz, so at 10 Hz the MIMs set the sense node. Over the 30 seeds at ff_hot cm_ripple_mv is now 0.43 to 3.2 mV on the extracted core. The hot-corner sizing note gives the rest.
+Fix: each side of the averager is now one back-to-back pfet_01v8 pair (W 0.42 um, L 0.37 um, about 330 Gohm at ff_hot) across two 30 x 30 um MIMs in series, whose middle node is the pair's gate, well and shared diffusion. The averager's corner at ff_hot is about 0.6 Hz, so at 10 Hz the MIMs set the sense node. Over the 30 seeds at ff_hot cm_ripple_mv is now 0.43 to 3.2 mV on the extracted core. The hot-corner sizing note gives the rest.
 
 Figures from the schematic unless named, by `signoff sim signoff/bioamp.toml tran10 --corner ff_hot --samples 30 -j 2 --schematic` (without `--schematic` for the extracted core) and by copies of its run folders rerun by hand with the changes named. The averaging node was saved by adding v(xdut.xloops.xcmfb.avg) to a copy's wrdata line.

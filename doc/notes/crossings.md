@@ -13,3 +13,7 @@ The locked corners pair slow process with 1.7 V and 0 C and fast process with 1.
 Every block works at every crossing, and every row that these benches carry is met without mismatch. One row is missed over mismatch: THD at 1 kHz at ff, 1.7 V, 70 C, where seed 16 gives -58.4 dBc against -60 dBc, and the same seed gives -61.5 dBc at ff_rchigh. In that seed the output common mode ripples by 13.5 mV at 1 kHz, against about 1 mV in the other seeds. The cause is the one found at 10 Hz (doc/notes/core-averager-10hz.md and doc/notes/aux-pseudores-10hz-mismatch.md): at 70 C with fast devices the CMFB averager's leak pairs and the pseudo-resistors conduct enough that their mismatch reaches the output. It is not mended. The case is listed in signoff/pending rather than kept as a row, because a row over 30 seeds at that crossing would add about as much CPU time to every sign-off run as the tran rows over mismatch at tt.
 
 The figures come from `make crossings`, which runs `signoff sim bench/crossings.toml BENCH --corner C [--at vdd=1.7 | --at temp=...]` for each case, with the OTA and CMFB from their extracted layout and every other block from its schematic. The summary is in build/crossings/summary.txt.
+
+## After the hot-corner sizing
+
+With the sixteen-unit pseudo-resistor and the sub-hertz averager (see the hot-corner sizing note) only the tran bench at ff, 1.7 V, 70 C was run again, by `signoff sim bench/crossings.toml tran --corner ff_hot --at vdd=1.7 -j 1`, OTA and CMFB extracted. It gives 39.90 dB and -83.3 dBc without mismatch, and over the 30 seeds a worst THD of -64.2 dBc (seed 10, against -58.4 dBc in seed 16 before), gain 39.890 to 39.903 dB, reset offset at most 1.11 mV and output CM error at most 5.23 mV. That case is met and has left signoff/pending. `make crossings` was not rerun as a whole, so the table above still shows the first sizing.

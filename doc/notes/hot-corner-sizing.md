@@ -37,9 +37,14 @@ OTA and CMFB from their extracted layout, every other block from its schematic, 
 | CM loop phase margin (deg) | 74.6 | 74.2 | 74.9 | `signoff sim signoff/bioamp.toml loop_cm --corner C` |
 | Differential loop phase margin (deg) | 91.1 | 91.3 | 90.3 | `signoff sim signoff/bioamp.toml loop_dm --corner tt,ss_cold,ff_hot` |
 | Supply current (uA) | 24.36 | | | `signoff sim signoff/bioamp.toml idd --corner tt` |
+| CMRR at 50 Hz, 30 seeds (dB) | 53.6 worst (seed 21), next 58.9 | | | `signoff sim signoff/bioamp.toml cmrr --corner tt -j 1` |
 | Settling after a 2 ms supply ramp, ecm 0, 0.5, 1 (us) | | 121.7 to 122.0 | | `signoff sim signoff/bioamp.toml ramp --corner ss_cold -j 2` |
 | Settling after enable, ecm 0, 0.5, 1 (us) | | 83.5 to 83.7 | | `signoff sim signoff/bioamp.toml enable --corner ss_cold -j 2` |
 
 On the schematic the THD at 10 Hz over the 30 seeds is -65.3 dBc worst and -72.4 dBc in the power mean (`... tran10 --corner ff_hot --samples 30 -j 2 --schematic`). The power mean is 10 log10 of the mean of the 30 seeds' THD as a power ratio, read from values.csv in the run folder.
 
 The ac bench's operating point at tt and ss_cold is the start-up transient that it falls back to, which leaves the pseudo-resistors unsettled, so f_low_hz reads low there. The element bench shifts every voltage down by VDD/2 (the stack at 0 V, the substrate at -VDD/2), which lets the sixteen-unit stack converge at ss_cold, but its conductance there is at the simulator's floor and reads -1.1e-18 S. The noise replica is shifted the same way (see the note on the noise replica with sixteen units).
+
+With gmin and abstol cut tenfold to 1e-19, the ac deck at ff_hot (run.sp of the ac run folder, run by hand with its .spiceinit) gives f_low_hz = 0.61772 Hz against 0.61772 Hz, and the gain and upper corner move by less than 0.001%.
+
+Not run with this sizing: the headroom bench beyond its failed drift sweep (see the note on the headroom bench with sixteen units), tran at ss_cold at abstol 1e-18 (see the note on the slow ramp bench), tran10 at tt and ss_cold, cmstep, model and records, and the crossings other than the tran bench at ff, 1.7 V, 70 C (see the crossings note). CMRR over mismatch met its row but its worst seed fell from the first release's 59.5 dB to 53.6 dB, which was not looked into.
