@@ -25,7 +25,7 @@ OTA and CMFB from their extracted layout, every other block from its schematic, 
 | Upper corner (Hz) | 10288 | 10795 | 9461 | as the ac row above |
 | Noise, 10 Hz to 5 kHz (uVrms) | 3.63 | 3.26 | 4.27 | `signoff sim signoff/bioamp.toml noise --corner C` |
 | THD at 10 Hz, 30 seeds (dBc) | | | -67.5 worst, -73.0 power mean, -74.2 mean in dB | `signoff sim signoff/bioamp.toml tran10 --corner ff_hot --samples 30 -j 2` |
-| THD at 10 Hz, nominal (dBc) | | | -82.1 | the same run |
+| THD at 10 Hz, nominal (dBc) | -93.6 | | -82.1 | the same run at ff_hot, `signoff sim signoff/bioamp.toml tran10 --corner tt --samples 0` at tt |
 | Output CM ripple at 10 Hz, 30 seeds (mV) | | | 0.43 to 3.2 | the same run |
 | THD at 1 kHz, 30 seeds (dBc) | -84.0 worst | | | `signoff sim signoff/bioamp.toml tran --corner tt --samples 30 -j 2` |
 | Gain at 1 kHz, 30 seeds (dB) | 39.906 to 39.920 | | | the same run |
@@ -47,4 +47,4 @@ The ac bench's operating point at tt and ss_cold is the start-up transient that 
 
 With gmin and abstol cut tenfold to 1e-19, the ac deck at ff_hot (run.sp of the ac run folder, run by hand with its .spiceinit) gives f_low_hz = 0.61772 Hz against 0.61772 Hz, and the gain and upper corner move by less than 0.001%.
 
-Not run with this sizing: the headroom bench beyond its failed drift sweep (see the note on the headroom bench with sixteen units), tran at ss_cold at abstol 1e-18 (see the note on the slow ramp bench), tran10 at tt and ss_cold, cmstep, model and records, and the crossings other than the tran bench at ff, 1.7 V, 70 C (see the crossings note). CMRR over mismatch met its row but its worst seed fell from the first release's 59.5 dB to 53.6 dB, which was not looked into.
+Not run with this sizing: the headroom bench beyond its failed drift sweep (see the note on the headroom bench with sixteen units), tran at ss_cold at abstol 1e-18 (see the note on the slow ramp bench), tran10 at ss_cold, cmstep, model and records, and the crossings other than the tran bench at ff, 1.7 V, 70 C (see the crossings note). CMRR over mismatch met its row but its worst seed fell from the first release's 59.5 dB to 53.6 dB, which was not looked into.
