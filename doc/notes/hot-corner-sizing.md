@@ -47,4 +47,4 @@ The ac bench's operating point at tt and ss_cold is the start-up transient that 
 
 With gmin and abstol cut tenfold to 1e-19, the ac deck at ff_hot (run.sp of the ac run folder, run by hand with its .spiceinit) gives f_low_hz = 0.61772 Hz against 0.61772 Hz, and the gain and upper corner move by less than 0.001%.
 
-Not run with this sizing: the headroom bench beyond its failed drift sweep (see the note on the headroom bench with sixteen units), tran at ss_cold at abstol 1e-18 (see the note on the slow ramp bench), tran10 at ss_cold, cmstep, model and records, and the crossings other than the tran bench at ff, 1.7 V, 70 C (see the crossings note). CMRR over mismatch met its row but its worst seed fell from the first release's 59.5 dB to 53.6 dB, which was not looked into.
+Not run with this sizing: the headroom bench beyond its failed drift sweep (see the note on the headroom bench with sixteen units), tran at ss_cold at abstol 1e-18 (see the note on the slow ramp bench), tran10 at ss_cold (stopped after eleven minutes), cmstep, model and records, and the crossings other than the tran bench at ff, 1.7 V, 70 C (see the crossings note). CMRR over mismatch met its row but its worst seed fell from the first release's 59.5 dB to 53.6 dB, which was not looked into.
