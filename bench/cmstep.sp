@@ -1,7 +1,11 @@
 Biopotential amplifier, 1 kHz response after an electrode common-mode step
 .include $ROOT/spice/bioamp.spice
 .include $ROOT/bench/fixture.spice
-.option gmin=1e-18 abstol=1e-18
+.option gmin=1e-18 abstol=1e-15
+* abstol is 1e-15, not 1e-18 as in the small-signal benches. At 1e-18 the transient spends its
+* time resolving attoampere currents on nodes that carry picoamperes, and any extra device on
+* such a node could make it ten times slower; the figures agree with 1e-18 to the last digit
+* that the rows print (doc/notes/meas-transient-abstol.md).
 
 * estep is the step of both electrodes, in V, given by --at estep=...
 vdd vdd 0 pwl(0 0 20u {vdd})

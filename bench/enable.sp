@@ -1,7 +1,11 @@
 Biopotential amplifier, start-up from enable
 .include $ROOT/spice/bioamp.spice
 .include $ROOT/bench/fixture.spice
-.option gmin=1e-18 abstol=1e-18
+.option gmin=1e-18 abstol=1e-15
+* abstol is 1e-15, not 1e-18 as in the small-signal benches. At 1e-18 the transient spends its
+* time resolving attoampere currents on nodes that carry picoamperes, and any extra device on
+* such a node could make it ten times slower; the figures agree with 1e-18 to the last digit
+* that the rows print (doc/notes/meas-transient-abstol.md).
 
 vdd vdd 0 {vdd}
 ven enable 0 pulse(0 {vdd} 20u 10n 10n 1 2)

@@ -3,9 +3,10 @@ Biopotential amplifier, start-up from a 2 ms supply ramp
 .include $ROOT/bench/fixture.spice
 .option gmin=1e-18 abstol=1e-15
 
-* abstol is 1e-15, not 1e-18 as in the other benches. With the averager's pfet_01v8 pairs the
-* ramp at ss_cold took more than ten minutes at 1e-18 (about ten seconds at 1e-15), and in a
-* transient from uic the summing nodes follow their capacitors' charge.
+* abstol is 1e-15, not 1e-18 as in the small-signal benches. At 1e-18 the transient spends its
+* time resolving attoampere currents on nodes that carry picoamperes, and any extra device on
+* such a node could make it ten times slower; the figures agree with 1e-18 to the last digit
+* that the rows print (doc/notes/meas-transient-abstol.md).
 
 * en is tied to the supply, so the reset must outlast the ramp by itself.
 vdd vdd 0 pwl(0 0 2m {vdd})

@@ -1,7 +1,11 @@
 Biopotential amplifier, 10 Hz large-signal response
 .include $ROOT/spice/bioamp.spice
 .include $ROOT/bench/fixture.spice
-.option gmin=1e-18 abstol=1e-18
+.option gmin=1e-18 abstol=1e-15
+* abstol is 1e-15, not 1e-18 as in the small-signal benches. At 1e-18 the transient spends its
+* time resolving attoampere currents on nodes that carry picoamperes, and any extra device on
+* such a node could make it ten times slower; the figures agree with 1e-18 to the last digit
+* that the rows print (doc/notes/meas-transient-abstol.md).
 
 * Power-up and reset first, as in the 1 kHz bench. The supply repeats its final value every
 * 5 us up to 0.5 ms, because each PWL corner is a breakpoint and keeps the time step short
