@@ -7,7 +7,7 @@ ven enable 0 pwl(0 0 20u 0 20.005u {vdd})
 ren enable en 1k
 
 xbias iref en vbt vbp vcp vcn vbn vcm vdd 0 bias
-xreset en vbn rst rstb vdd 0 reset
+xreset en 0 vbn rst rstb timer vdd 0 reset
 crst rst 0 20f
 crstb rstb 0 20f
 

@@ -11,9 +11,10 @@ xloops inp inn outp outn iref en vdd vss gp gn gp gn cmfb cmfb vdd vbt vbt bioam
 * OTA's pin, so a bench can read the OTA's current with its tail on and off.
 .subckt bioamp_loops inp inn outp outn iref en vdd vss sump sumn gatep gaten cmfbout cmfbin vddota vbt vbtota
 
-* bias, reset timer
+* bias, reset timer, watch
 xbias iref en vbt vbp vcp vcn vbn vcm vdd vss bias
-xreset en vbn rst rstb vdd vss reset
+xreset en kick vbn rst rstb timer vdd vss reset
+xwatch gatep gaten en vbn timer kick vdd vss watch
 
 * core
 xota gatep gaten outp outn cmfbin vbtota vbp vcp vcn vbn vddota vss ota

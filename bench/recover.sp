@@ -1,0 +1,27 @@
+Biopotential amplifier, recovery after a differential electrode step
+.include $ROOT/spice/bioamp.spice
+.include $ROOT/bench/fixture.spice
+.option gmin=1e-18 abstol=1e-18
+
+* dstep is the step between the electrodes, in V, given by --at dstep=...
+vdd vdd 0 pwl(0 0 20u {vdd})
+ren vdd en 1k
+vecm ecm 0 {vdd/2}
+
+* the step at 0.5 ms, split between the electrodes, with a 10 us edge
+vsp sp ecm pwl(0 0 0.5m 0 0.51m {dstep/2})
+vsn sn ecm pwl(0 0 0.5m 0 0.51m {-dstep/2})
+
+xelectrodes sp sn inp inn electrodes
+xreference iref reference
+xdut inp inn outp outn iref en vdd 0 bioamp
+xload outp outn load
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+tran 1u 21.5m 0 20u uic
+wrdata recover.txt v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.xloops.vcm) v(xdut.xloops.rst) v(vdd)
+.endc
+.end

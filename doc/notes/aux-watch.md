@@ -1,0 +1,38 @@
+# Watch
+
+The watch (spice/watch.spice, instance xwatch in bioamp_loops) runs the reset again when the amplifier is stuck after an overload, so that nobody has to toggle en. It looks at the two OTA gates, which are the summing nodes, through the gates of one nfet pair, and it loads nothing else of the amplifier. When it decides that the loop or the input common mode has been lost for long enough, it pulls the reset timer's `ramping` node low through one nfet beside the one that en uses, which empties the timer and gives one whole reset.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| gatep, gaten | in | OTA gates (summing nodes), gate load only |
+| en | in | the amplifier's enable; the watch stays cleared while it is low |
+| vbn | in | NMOS bias line from the bias block, source of every current in the watch |
+| timer | in | the reset timer's capacitor, read to see when it has emptied |
+| kick | out | high while a trip holds the reset timer empty (input kick of the reset block) |
+| vdd, vss | supply | |
+
+## How it works
+
+The nfet pair on the gates carries about 60 nA. Each side's current is copied 15/16 against the other side's whole current, so the 'above' comparator is asserted when gatep sits more than about 5 mV above gaten and 'below' when it sits more than 5 mV under. The pair's common source follows the mean of the gates, and two replicas of the pair, biased alike, sit at the window levels vcm + 0.15 V and vcm - 0.3 V. Two PMOS comparators read the common source against the replicas' sources, so the common-mode detector also loads the summing nodes through that one pair.
+
+The window levels, and the level that marks an empty reset timer, come from the watch's own ladder of twelve lvt diodes from VDD to ground (taps 7, 4 and 1 are VDD/2 + VDD/12, VDD/2 - VDD/6 and VDD/12). Nothing in the watch touches vcm, because an earlier watch that compared vcm with a held copy loaded it by about 0.6 pF and cost CMRR and the loop_dm operating point.
+
+Each condition ('above', 'below', and 'outside the window') has a persistence timer, a MIM capacitor of about 1.2 pF that is charged while the condition holds and discharged at the same current while it does not. A condition must therefore hold for more than half of the time to fill it, and a zero-mean signal never does. The loop timers run on about 100 pA and the common-mode timer on about 25 pA, copied from a 10 nA diode. When a capacitor reaches its detector's threshold a Schmitt trigger sets the trip hold, a small capacitor that drives kick. Kick empties the three persistence timers, forces the trips off and holds the reset timer empty. The hold is cleared only when the reset timer reads below tap 1 (0.083 VDD) or en is low, so every trip gives a reset that starts from an empty timer. The persistence timers are also emptied while en is low and while the reset timer is empty, which covers start-up and supply ramps.
+
+For example, a 100 mV step between the electrodes at tt rails the outputs and leaves about 68 mV across the gates. 'above' is asserted, the loop timer fills in about 5.9 ms, and the reset then runs for 60 us. The amplifier comes out of it with the step stored on Cin and the outputs at mid-supply.
+
+## Measured figures
+
+All figures are from the schematic of the watch with the OTA and CMFB from their extracted layout and every other block from its schematic, run by `signoff sim signoff/bioamp.toml BENCH --corner C --samples 0` (rows of the project's own, benches recover, cmrecover and notrip).
+
+FIGURES
+
+## Limits
+
+The loop threshold comes from a pair of W 4, L 4, which puts about 40 fF on each summing node, about ten times the few femtofarads that were aimed at, because a smaller pair's offset was larger than any usable threshold (see "Offset of the watch's loop comparators"). Over 10 mismatch seeds at tt the offset spread is 1.75 mV (one sigma) against a threshold of 5.26 mV, so a chip at about three sigma would see its threshold near zero on one side. Its timer would then follow the sign of any signal and still not fill on a zero-mean one, but a larger offset would trip at rest. No row covers the watch over mismatch yet.
+
+Differential steps that leave less than the threshold across the gates are not caught. They leave the outputs offset or softly clipped, and only the high-pass time constant brings them back (seconds to hours, depending on the corner). The range at each corner is in the table above.
+
+A supply that ramps slower than about 3 ms with en tied to VDD is not covered either, as before. The summing nodes then sit 170 to 330 mV under vcm while the outputs stay in range, which neither detector sees.
