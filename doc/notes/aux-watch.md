@@ -27,12 +27,35 @@ For example, a 100 mV step between the electrodes at tt rails the outputs and le
 
 All figures are from the schematic of the watch with the OTA and CMFB from their extracted layout and every other block from its schematic, run by `signoff sim signoff/bioamp.toml BENCH --corner C --samples 0` (rows of the project's own, benches recover, cmrecover and notrip).
 
-FIGURES
+| Row or figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| recovery_differential_step, 100 mV step (settle_us, limit 20000) | 5212 | 8646 | 3188 |
+| recovery_differential_step, 25 mV step (settle_us, limit 20000) | 5215 | 8639 | 3197 |
+| trip after a differential step (ms), and the reset it gives (us) | 5.15, 65 | 8.58, 70 | 3.12, 73 |
+| recovery_common_mode_gain, +0.4 V / -0.6 V step (dB, 39.5 to 40.5) | 39.900 / 39.901 | 39.908 / 39.908 | 39.886 / 39.884 |
+| recovery_common_mode_thd, +0.4 V / -0.6 V step (dBc, at most -60) | -93.1 / -93.1 | -90.2 / -90.0 | -89.6 / -88.1 |
+| recovery_common_mode_mains_gain and _thd, +0.25 V with 200 mVpp at 50 Hz (row at ss_cold only) | 39.897 dB, -69.6 dBc | 39.905 dB, -70.6 dBc | 39.881 dB, -68.4 dBc |
+| trip after a common-mode step (ms), +0.4 V | 17.6 | 26.2 | 11.8 |
+| no_trip_1hz, no_trip_10hz, no_trip_5khz, no_trip_mains (resets, limit 0) | 0, 0, 0, 0 | 0, 0, 0, 0 | 0, 0, 0, 0 |
+| watch idle current, watch and bias block alone (nA) | 317 | 276 | 426 |
+| supply_current row (idd bench, uA, limit 60 at tt) | 24.68 | 24.09 | not run |
+
+The command for the rows was `signoff sim signoff/bioamp.toml recover cmrecover notrip --corner tt,ss_cold,ff_hot --samples 0 -j 2`, which also runs the mains case, a row at ss_cold, at tt and ff_hot. At ff_hot the -0.6 V step leaves the gates inside the window and the amplifier working, so the watch does not trip there and the row is met without it. The trip times and reset lengths were read from rst in the same records. The idle current comes from a 2 ms transient of the watch with the bias block, inputs at VDD/2 and the reset timer full, which was not kept, and the idd bench (`signoff sim signoff/bioamp.toml idd --corner tt,ss_cold --samples 0`) gives the whole amplifier. The first release gave 24.4 uA at tt.
+
+A trip gives one reset of 64 to 131 us, which starts from an empty reset timer. The two longest (117 us at ss_cold and 131 us at tt) came after the -0.6 V step, and why they run longer was not traced.
 
 ## Limits
 
 The loop threshold comes from a pair of W 4, L 4, which puts about 40 fF on each summing node, about ten times the few femtofarads that were aimed at, because a smaller pair's offset was larger than any usable threshold (see "Offset of the watch's loop comparators"). Over 10 mismatch seeds at tt the offset spread is 1.75 mV (one sigma) against a threshold of 5.26 mV, so a chip at about three sigma would see its threshold near zero on one side. Its timer would then follow the sign of any signal and still not fill on a zero-mean one, but a larger offset would trip at rest. No row covers the watch over mismatch yet.
 
-Differential steps that leave less than the threshold across the gates are not caught. They leave the outputs offset or softly clipped, and only the high-pass time constant brings them back (seconds to hours, depending on the corner). The range at each corner is in the table above.
+Differential steps that leave less than the threshold across the gates are not caught. They leave the outputs offset or softly clipped, and only the high-pass time constant brings them back (seconds to hours, depending on the corner). The recovery bench was run with smaller steps (`signoff sim signoff/bioamp.toml recover --corner C --samples 0 --at dstep=...`) to find where the watch starts to act:
+
+| Corner | Largest step not caught | Smallest step caught |
+|---|---|---|
+| tt | 19 mV | 20.5 mV |
+| ss_cold | 17.5 mV | 19 mV |
+| ff_hot | 19 mV | 20.5 mV |
+
+Steps of 12 and 16 mV were not caught at any corner either, so every differential step below those edges is left to the high-pass corner.
 
 A supply that ramps slower than about 3 ms with en tied to VDD is not covered either, as before. The summing nodes then sit 170 to 330 mV under vcm while the outputs stay in range, which neither detector sees.
