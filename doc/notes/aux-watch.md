@@ -44,7 +44,25 @@ The command for the rows was `signoff sim signoff/bioamp.toml recover cmrecover 
 
 A trip gives one reset of 64 to 131 us, which starts from an empty reset timer. The two longest (117 us at ss_cold and 131 us at tt) came after the -0.6 V step, and why they run longer was not traced.
 
+## Rows of the first release
+
+The rows of the first release that the watch could disturb were run on this tree with `signoff sim signoff/bioamp.toml BENCH --corner C --samples 0` (cmrr with `--samples 2`).
+
+| Bench | tt | ss_cold | First release |
+|---|---|---|---|
+| tran (gain, THD, reset offset, CM error) | stopped after 7.5 CPU-minutes | 39.909 dB, -89.82 dBc, 0.0036 mV, 2.03 mV | ss_cold: 39.909 dB, -89.85 dBc, 0.0036 mV, 2.03 mV |
+| idd (uA) | 24.68 | 24.09 | tt: 24.4 |
+| enable, ecm 0 / 0.5 / 1 (settle_us) | 76.3 / 76.4 / 76.8 | 84.5 / 84.4 / 84.1 | |
+| loop_dm (deg) | 90.49 | not run | |
+| cmrr, seeds 1 and 2 (dB) | 57.0, 65.0 | not run | tt: 70.6, 71.1 |
+| ramp | stopped after 9 CPU-minutes at ecm 0 | not run | |
+
+Start-up from enable gives one reset (rst falls at 96 us at tt and 104 us at ss_cold) and no trip. The operating point and the simulation time are not in order, as the next section says.
+
 ## Limits
+
+With the watch's kick on the reset timer the amplifier's DC operating point fails at tt, and benches that start from it fall back to their start-up transient. CMRR then reads 57.0 and 65.0 dB in seeds 1 and 2 against 70.6 and 71.1 dB (see "Watch breaks the amplifier's operating point"). Benches that step at 0.5 to 1 us run far longer with the watch (tran at ss_cold about 12 CPU-minutes against 34 s, see "Watch slows the 1 kHz bench at ss_cold"). Both are listed in signoff/pending.
+
 
 The loop threshold comes from a pair of W 4, L 4, which puts about 40 fF on each summing node, about ten times the few femtofarads that were aimed at, because a smaller pair's offset was larger than any usable threshold (see "Offset of the watch's loop comparators"). Over 10 mismatch seeds at tt the offset spread is 1.75 mV (one sigma) against a threshold of 5.26 mV, so a chip at about three sigma would see its threshold near zero on one side. Its timer would then follow the sign of any signal and still not fill on a zero-mean one, but a larger offset would trip at rest. No row covers the watch over mismatch yet.
 
