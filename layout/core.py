@@ -548,13 +548,13 @@ def cmfb():
 
     # plates down to the pairs' middle buses: wellp straight below, welln up the left side
     strap_p, strap_n = 10.0, -0.5
-    rect(cell, MET3, strap_p - 0.3, band.bus["wellp"], strap_p + 0.3, bottoms[0])
-    via2(cell, strap_p, band.bus["wellp"])
-    label(cell, MET3, "wellp", strap_p, (band.bus["wellp"] + bottoms[0]) / 2)
-    rect(cell, MET3, strap_n - 0.3, band.bus["welln"], strap_n + 0.3, bottoms[1] + side / 2 + 0.3)
+    rect(cell, MET3, strap_p - 0.3, Band.level(band.bus, "wellp"), strap_p + 0.3, bottoms[0])
+    via2(cell, strap_p, Band.level(band.bus, "wellp"))
+    label(cell, MET3, "wellp", strap_p, (Band.level(band.bus, "wellp") + bottoms[0]) / 2)
+    rect(cell, MET3, strap_n - 0.3, Band.level(band.bus, "welln"), strap_n + 0.3, bottoms[1] + side / 2 + 0.3)
     rect(cell, MET3, strap_n - 0.3, bottoms[1] + side / 2 - 0.3, plate_left, bottoms[1] + side / 2 + 0.3)
-    via2(cell, strap_n, band.bus["welln"])
-    label(cell, MET3, "welln", strap_n, (band.bus["welln"] + bottoms[0]) / 2)
+    via2(cell, strap_n, Band.level(band.bus, "welln"))
+    label(cell, MET3, "welln", strap_n, (Band.level(band.bus, "welln") + bottoms[0]) / 2)
 
     # avg's two top plates joined on the right, out to the avg trunk
     xc = lefts[1] + side / 2
