@@ -26,8 +26,8 @@ The lowest bus of every band is a static net (vss, vdd or tail), so no signal bu
 
 | Cell | Area (um2) |
 |---|---|
-| ota | OTA_AREA |
-| cmfb | CMFB_AREA |
+| ota | 43081 |
+| cmfb | 18720 |
 
 The areas are signoff's CELL.area_um2 figures from `signoff run signoff/core.toml`. The OTA is large mostly because of the sinks (32 fingers of 4.5 x 20 um and 16 dummies), the tail (24 fingers of 16 x 8 um) and the met3 channel.
 
