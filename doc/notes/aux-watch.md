@@ -61,8 +61,7 @@ Start-up from enable gives one reset (rst falls at 96 us at tt and 104 us at ss_
 
 ## Limits
 
-With the watch's kick on the reset timer the amplifier's DC operating point fails at tt, and benches that start from it fall back to their start-up transient. CMRR then reads 57.0 and 65.0 dB in seeds 1 and 2 against 70.6 and 71.1 dB (see "Watch breaks the amplifier's operating point"). Benches that step at 0.5 to 1 us run far longer with the watch (tran at ss_cold about 12 CPU-minutes against 34 s, see "Watch slows the 1 kHz bench at ss_cold"). Both are listed in signoff/pending.
-
+With the watch's kick on the reset timer, Newton's method, gmin stepping and source stepping no longer find the amplifier's DC operating point, and every bench that starts from it takes the 20 ms start-up transient instead (op_transient reads 2 in the cmrr bench). Since that transient settles (doc/notes/meas-operating-point-transient.md), CMRR over 30 seeds at tt reads 88.8 to 113.6 dB with the watch, the sixteen-unit pseudo-resistor and the symmetric core (`signoff sim signoff/bioamp.toml cmrr --corner tt --samples 30 -j 2`). The benches that step at 0.5 us were slow with the watch only because of their abstol of 1e-18, and at 1e-15 the tran deck at ss_cold runs in 11 s for 1.5 ms (doc/notes/meas-transient-abstol.md).
 
 The loop threshold comes from a pair of W 4, L 4, which puts about 40 fF on each summing node, about ten times the few femtofarads that were aimed at, because a smaller pair's offset was larger than any usable threshold (see "Offset of the watch's loop comparators"). Over 10 mismatch seeds at tt the offset spread is 1.75 mV (one sigma) against a threshold of 5.26 mV, so a chip at about three sigma would see its threshold near zero on one side. Its timer would then follow the sign of any signal and still not fill on a zero-mean one, but a larger offset would trip at rest. No row covers the watch over mismatch yet.
 
