@@ -83,8 +83,8 @@ Once the first circuit met every locked row at the three corners on the schemati
      - the locked ``ramp`` rows (2 ms), and doc/notes/aux-reset-slow-supply.md
    * - 15. A 10 mVpp tone at 10 Hz read 0.6 s after a zero-phase start gave -64.4 dBc at ff_hot, where the pseudo-resistor is resistive and carries about a seventh of the feedback current. Over 30 seeds at ff_hot the worst is -48.3 dBc on the extracted core, with 27 seeds over -60 dBc. Mismatch between the halves of each pseudo-resistor unit gives a second harmonic, and the CMFB averager, whose own corner is near 110 Hz at ff_hot, lets mismatch move the output common mode by up to 225 mV at 10 Hz.
      - serious
-     - Not fixed. Stacks of 12, 16 and 32 units at the same conductance left 1 to 19 seeds over -60 dBc, and 16 units broke the ss_cold operating points of the element, noise, headroom and ac benches. The row stays missed and listed in signoff/pending. A fix needs a pseudo-resistor whose even harmonics sit near -70 dBc in the mean and an averager whose corner lies well below 10 Hz at ff_hot.
-     - ``tran10`` rows ``thd_10hz`` (every corner) and ``thd_10hz_mismatch`` (30 seeds at ff_hot), doc/notes/aux-pseudores-10hz-mismatch.md and doc/notes/core-averager-10hz.md
+     - The pseudo-resistor is sixteen units of two pfet_01v8 a half (W 0.42 um, L 0.33 um), and the averager is two 30 x 30 um MIMs in series a side with one back-to-back pfet_01v8 pair across them, whose well is a port of cmfb with its junction in bioamp_loops. Over 30 seeds at ff_hot THD at 10 Hz is -67.5 dBc worst and -73.0 dBc in the power mean, and the high-pass corner is 0.62 Hz there (doc/notes/hot-corner-sizing.md). The headroom bench's drift sweep does not converge at ss_cold with sixteen units, so the tail margin row is pending (doc/notes/meas-headroom-sixteen-units.md).
+     - ``tran10`` rows ``thd_10hz`` (every corner) and ``thd_10hz_mismatch`` (30 seeds at ff_hot), ``high_pass_corner`` from ``ac``, doc/notes/aux-pseudores-10hz-mismatch.md and doc/notes/core-averager-10hz.md
    * - 16. An electrode common-mode step after the reset reaches the OTA gates almost whole and stays there for minutes. At ss_cold +0.3 V left 3 dB of gain until en toggled, and the tail margin was 16.6 mV in the worst of 30 samples.
      - moderate
      - The tail is 24 fingers of W 16 um, L 8 um, a 3:1 copy of an eight-finger reference at 4 uA, so it stays in saturation up to a rise of about 80 mV at ss_cold. The worst tail margin of 30 samples at ss_cold is 55.4 mV on the schematic and 55.5 mV with the OTA and CMFB extracted. The largest step of each sign that keeps the gain and THD rows is recorded for each corner.
@@ -123,11 +123,47 @@ With the OTA and the CMFB drawn and extracted, the whole amplifier was read agai
      - moderate
      - Both gate buses run from their gate to their trunk only (31 um and 38.5 um). ``make antenna`` runs Magic's antenna check on every drawn cell and fails on any violation, a missing feedback file or a run that did not load the kit's technology. A 'tool:' row in signoff/pending says that this check stands in.
      - ``make antenna`` (part of ``make test``) with its planted case tests/faults/cmfb_gate_bus_long.patch in tests/test_antenna.py
+   * - 22. A 100 mV differential electrode step rails the outputs until the saturated pseudo-resistor current brings the summing nodes back: 1.5 s at ff_hot, 197 s at tt and 3.4 hours at ss_cold.
+     - serious
+     - The watch (spice/watch.spice) runs the reset again when the gate difference stays beyond about 5 mV of one sign for more than half of about 5 ms. The settle criterion holds again 5.2 ms (tt), 8.6 ms (ss_cold) and 3.2 ms (ff_hot) after a 100 mV step.
+     - row ``recovery_differential_step`` at every corner (``recover``), doc/notes/aux-watch.md
+   * - 23. A +0.3 V electrode common-mode step after the reset left 4.7 dB of gain at ss_cold until en toggled.
+     - moderate
+     - The watch's common-mode detector trips when the mean of the gates stays outside vcm - 0.3 V to vcm + 0.15 V. 50 ms after +0.4 V and -0.6 V steps the gain is 39.88 to 39.91 dB and THD -88.1 to -93.1 dBc at every corner.
+     - rows ``recovery_common_mode_gain`` and ``recovery_common_mode_thd`` (``cmrecover``)
    * - 24. ``make``, the main job, stopped with exit 2 at the headroom bench at tt, because the tail current stayed within 1% over the bench's whole 0.15 V sweep there.
      - moderate
      - The sweep runs in stages of 0.15 V up to 0.45 V and adds a stage only while no 1% crossing has been found. At tt the margin is 200.1 mV (tail limit 203.6 mV), and at ss_cold the figures are unchanged (64.31 mV at the nominal sample).
      - ``headroom`` at every corner, doc/notes/meas-headroom.md
+   * - 26. A +0.25 V common-mode step with 200 mVpp of 50 Hz at ss_cold keeps the gates outside the window for 92% of each cycle, and a persistence timer that empties whenever they dip back inside never trips.
+     - serious
+     - Each persistence timer discharges at its charge current, so a condition present for more than half of each cycle builds up. At ss_cold the case gives 39.905 dB and -70.6 dBc 50 ms after the step.
+     - rows ``recovery_common_mode_mains_gain`` and ``recovery_common_mode_mains_thd`` at ss_cold
+   * - 27. A detector on the output level trips on a 1 Hz tone of 18 mVpp, stores its own peak in the reset and trips again every cycle.
+     - serious
+     - The watch detects loss of loop control on the difference of the OTA gates, which any signal that the loop follows leaves zero-mean. Tones of 16 mVpp at 1 Hz, 10 Hz and 5 kHz and 200 mVpp of 50 Hz common mode give no reset at any corner.
+     - rows ``no_trip_1hz``, ``no_trip_10hz``, ``no_trip_5khz`` and ``no_trip_mains`` (``notrip``), with the planted case tests/faults/watch_above_sink_half.patch
+   * - 28. Magic extracts no n-well junction, so a drawn pseudo-resistor, switch or leak device loses its well diodes in LVS and in every extracted bench.
+     - serious
+     - The averager's two wells are ports of cmfb (wellp, welln) and their pd2nw diodes sit in bioamp_loops, so LVS of the drawn cmfb compares MOS devices and MIMs alone. The pseudo-resistor and the switches are not drawn yet.
+     - ``signoff run signoff/core.toml`` (LVS of cmfb), doc/notes/hot-corner-sizing.md
+   * - 29. The averager's leak chain had no junctions in its schematic, and a chain long enough for a sub-hertz corner sags at its middle by i r N²/2.
+     - moderate
+     - One back-to-back pfet_01v8 pair a side across two series MIMs gives about 320 Gohm and a corner of 0.62 Hz at ff_hot, with the wells' junctions in the schematic. Each well leaks about 30 fA at ff_hot, which lowers avg by about 3 mV.
+     - ``cm_error`` over 30 seeds at tt, ``thd_10hz_mismatch``
+   * - 30. A watch trip cleared at the Schmitt trigger's lower threshold gives about 22 us of reset and leaves the summing node lagging its output at release.
+     - moderate
+     - The trip is held on a capacitor and cleared only when the reset timer reads below VDD/12 or en is low, so every trip gives a reset that starts from an empty timer (64 to 131 us).
+     - ``recover`` and ``cmrecover`` with the settle criterion
+   * - 31. A differential step too small to clip is never caught and decays with the high-pass time constant.
+     - moderate
+     - The datasheet gives the range that the watch leaves to the high-pass corner at each corner: steps up to 19 mV at tt and ff_hot and up to 17.5 mV at ss_cold are not caught.
+     - doc/datasheet.md, ``recover`` with ``--at dstep``
    * - 33. The worst CMRR seed at tt (sample 4, 59.5 dB) was the only one of 30 whose operating point came from ngspice's start-up transient, and 500 us of it left the circuit unsettled. The same transient set the noise bench's operating point at every corner and read 4.41 instead of 3.96 uVrms at ff_hot.
      - moderate
      - Every bench that can take its operating point from the transient runs 20 ms of it, and doubling to 40 ms moved no figure but f_low_hz at ss_cold by more than 0.01 dB, 0.001 uVrms or 0.7 us. The benches print op_transient. CMRR over 30 seeds at tt reads 70.22 to 71.37 dB.
      - ``ac``, ``cmrr``, ``loop_dm``, ``loop_cm``, ``enable`` and ``noise``, doc/notes/meas-operating-point-transient.md
+   * - 34. A loop detector with a 20 mV threshold misses every electrode step up to about 40 mV, which rails the output.
+     - serious
+     - Signed detection with a threshold of about 5 mV and a persistence that only a steady excess fills. The nfet pair that sets the threshold is W 4 um, L 4 um, about 40 fF on each summing node, because a smaller pair's offset (about 5 mV at one sigma) exceeded any usable threshold. Over 10 seeds at tt the offset is 1.75 mV at one sigma, and no row covers the watch over mismatch yet.
+     - row ``recovery_differential_step`` with a 25 mV step (5.2 ms at tt, 8.6 ms at ss_cold, 3.2 ms at ff_hot)

@@ -29,7 +29,7 @@ The IP is an AC-coupled, capacitive-feedback amplifier with a fully differential
 | inp, inn | input | Electrode inputs, AC-coupled. The DC level may lie anywhere from 0 V to VDD. |
 | outp, outn | output | Differential output, common mode VDD/2, for a 10 pF load on each pin |
 | iref | input | Reference current, 1 uA into the pin from the chip's bias distribution |
-| en | input | Enable, active high. Each rising edge runs the reset of the summing nodes (about 70 to 80 us). |
+| en | input | Enable, active high. Each rising edge runs the reset of the summing nodes (about 70 to 80 us). The watch runs the same reset by itself after an overload, so en need not be toggled in use. With a supply that ramps slower than 3 ms, en must rise after the supply has settled. |
 | vdd | supply | 1.7 V to 1.9 V |
 | vss | supply | Ground, also the substrate |
 
@@ -103,7 +103,7 @@ Start-up after a 2 ms supply ramp with en tied to VDD, and after en rises (bench
 
 ![start-up after enable](plots/startup-enable.png)
 
-Recovery from a 100 mV differential electrode step (model, with the transistors at ff_hot):
+Recovery from a 100 mV differential electrode step without the watch (model of the first release, with the transistors at ff_hot). The watch now ends such an overload after about 5 ms.
 
 ![recovery](plots/recovery.png)
 
@@ -137,41 +137,41 @@ At ss_cold the swing limit is extrapolated from 0.54 V apart, so the model's 1% 
 
 ### High-pass corner
 
-The pseudo-resistors set the lower -3 dB corner, and their conductance changes by four orders of magnitude over the corners.
+The pseudo-resistors set the lower -3 dB corner. Their conductance still moves by more than two decades over the corners, and the stack is sized so that the corner stays at 1 Hz or below at ff_hot, where it conducts most. An ECG band edge of 0.67 Hz therefore passes at every corner.
 
 | Corner | Lower -3 dB corner | From |
 |---|---|---|
-| tt | 0.012 Hz | ac bench |
-| ss_cold | about 1.5e-4 Hz | model (the ac bench reads 1.9e-4 Hz from an unsettled operating point) |
-| ff_hot | 1.61 Hz | ac bench |
+| tt | 0.0050 Hz | schematic, element bench (`signoff sim signoff/bioamp.toml pseudores --corner tt`) |
+| ss_cold | below 1e-4 Hz | the element bench reads its conductance at the simulator's floor there |
+| ff_hot | 0.62 Hz | extracted core, ac bench (`signoff sim signoff/bioamp.toml ac --corner ff_hot`) |
 
-A slow drift or motion artefact therefore passes at ff_hot as a slow baseline and is blocked at tt and ss_cold only over minutes to hours.
+The ac bench's operating point at tt and ss_cold comes from its start-up transient, in which the stack's inner nodes are still settling, so its f_low_hz reads low there (0.0018 Hz at tt). The row high_pass_corner holds the ac bench's figure to 1 Hz at every corner.
 
 ### Recovery after an input overload
 
-A large differential step at the electrodes drives the outputs to their limits. The summing nodes then return only through the pseudo-resistors, whose current saturates, so the recovery takes far longer than the small-signal time constant.
+A large differential step at the electrodes drives the outputs to their limits. The watch sees that the OTA's gates stay apart by more than about 5 mV of one sign, and after about 5 ms of net excess it runs the reset, which stores the step on the input capacitors and brings the outputs back to the common mode. No user action is needed.
 
-| Corner | Recovery after a 100 mV differential step | From |
-|---|---|---|
-| tt | 197 s | model |
-| ss_cold | about 3.4 hours (12300 s) | model |
-| ff_hot | 1.5 s (transistors 1.37 s) | model and transistors |
+| Corner | Settled again after a 100 mV step | After a 25 mV step | Largest step not caught |
+|---|---|---|---|
+| tt | 5.2 ms | 5.2 ms | 19 mV |
+| ss_cold | 8.6 ms | 8.6 ms | 17.5 mV |
+| ff_hot | 3.2 ms | 3.2 ms | 19 mV |
 
-Recovery is counted from the step until the differential output stays within 10 mV of zero (`make records`, bench records). At ff_hot the transistors clip at 1.8 V differential and the model at 1.27 V, and both recover within 10% of each other. At ss_cold the model's swing limit is extrapolated, so its plateau is too high, but the recovery, set by the saturated pseudo-resistor current, does not depend on it.
+The figures are from the recover bench (`signoff sim signoff/bioamp.toml recover --corner tt,ss_cold,ff_hot --samples 0`, and `--at dstep=...` for the last column), with the OTA and the CMFB extracted and the watch from its schematic. Settled means the settle criterion of the start-up rows: output common mode within 10 mV of VDD/2, differential output within 20 mV, both summing nodes within 30 mV of vcm. A smaller step is left to the high-pass corner. It leaves the output offset by 100 times the step, up to the edge of the output range for steps beyond about 16 mV, and the offset decays with the high-pass time constant, about 30 s at tt, 0.26 s at ff_hot and hours at ss_cold. Where that matters, toggle en, which runs the same reset.
 
-Where that is too slow, toggle en. Each rising edge of en runs the reset again, which ties each summing node to its output through the reset switch for about 70 to 80 us and brings both back to the common mode. The amplifier settles within 200 us of the edge (startup_enable in the table above).
+Without the watch the first release needed 1.5 s at ff_hot, 197 s at tt and about 3.4 hours at ss_cold to recover from a 100 mV step (model, `make records`).
 
 ### Electrode common-mode steps
 
-An electrode common-mode step after the reset reaches the OTA's gates almost whole, because Cin is a hundred times Cfb, and stays there for the pseudo-resistors' time constant. The largest steps that keep the gain and THD within their limits were, on the extracted core without mismatch (`make steps`, doc/notes/core-cm-step.md):
+An electrode common-mode step after the reset reaches the OTA's gates almost whole, because Cin is a hundred times Cfb, and stays there for the pseudo-resistors' time constant. When the mean of the gates leaves the window from vcm - 0.3 V to vcm + 0.15 V for more than half of about 20 ms, the watch runs the reset, which stores the new level on the input capacitors.
 
-| Corner | Falling step | Rising step |
+| Corner | Gain, THD 50 ms after +0.4 V | After -0.6 V |
 |---|---|---|
-| tt | at least 0.6 V | at least 0.4 V |
-| ss_cold | at least 0.6 V | 0.2 V |
-| ff_hot | at least 0.6 V | at least 0.4 V |
+| tt | 39.900 dB, -93.1 dBc | 39.901 dB, -93.1 dBc |
+| ss_cold | 39.908 dB, -90.2 dBc | 39.908 dB, -90.0 dBc |
+| ff_hot | 39.886 dB, -89.6 dBc | 39.884 dB, -88.1 dBc |
 
-After a larger step, toggle en to run the reset again.
+A +0.25 V step at ss_cold with 200 mVpp of 50 Hz common mode on top gives 39.905 dB and -70.6 dBc 50 ms after the step. The figures are from the cmrecover bench (`signoff sim signoff/bioamp.toml cmrecover --corner C --samples 0`), with the watch from its schematic. Smaller steps that keep the gates inside the window need no reset, and the first release's step table (doc/notes/core-cm-step.md) gives their limits.
 
 ### Supply ramp with en tied to VDD
 
