@@ -61,7 +61,7 @@ The figures below are signoff's own table from `make signoff` (`signoff run sign
 
 The model's figures come from the model bench, which fits the model at each corner and compares its THD with the transistors' on a tone raised over a quarter period (-92.6, -90.1 and -89.9 dBc on transistors against -94.5, -91.2 and -88.4 dBc on the model at tt, ss_cold and ff_hot). Its dynamic range uses the model's own integrated noise (3.20, 2.98 and 3.60 uVrms), which is lower than the noise row's. At ss_cold it rests on an extrapolated swing limit, and the transistors there reach 1% THD between 10 and 20 mVpp against the model's 47.9 mVpp, so the 75.1 dB at ss_cold is not credible (doc/datasheet.md lists where the model does not hold). The THD row at 10 Hz over mismatch is missed and listed in signoff/pending, with start-up from supplies slower than 2 ms with en tied to VDD and THD at 1 kHz over mismatch at the crossing ff, 1.7 V, 70 C (doc/notes/crossings.md). The drawn core alone, in `signoff run signoff/core.toml`, gives an open-loop gain of 93.17, 93.13 and 91.44 dB at tt, ss_cold and ff_hot.
 
-The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch at each summing node, referred through Cin, to what ngspice reports, because ngspice's BSIM4 gives those devices far less noise than that at zero bias. Where Newton's method finds no operating point (at ss_cold for the pseudo-resistors, and at every corner since the watch closes a loop through the reset timer), the small-signal benches start from 20 ms of start-up transient, which settles every figure but the high-pass corner at ss_cold; doubling it moved no figure by more than 0.03 dB (doc/notes/meas-operating-point-transient.md). They print op_transient, the number of operating points that came from it. The noise bench's amplifier deck starts that way at every corner, and its pseudo-resistor term comes from a separate replica deck. The transient benches resolve currents to 1e-15 A and the small-signal benches to 1e-18 A (doc/notes/meas-transient-abstol.md). The headroom bench reads the tail current from the OTA's own supply current, with the tail on and with its gate at VDD (doc/notes/meas-headroom-supply.md).
+The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch at each summing node, referred through Cin, to what ngspice reports, because ngspice's BSIM4 gives those devices far less noise than that at zero bias. Where Newton's method finds no operating point (at ss_cold for the pseudo-resistors, and at every corner since the watch closes a loop through the reset timer), the small-signal benches start from 20 ms of start-up transient, which settles every figure but the high-pass corner at ss_cold; doubling it moved the figures by less than 0.03 dB, 0.001 uVrms or 0.7 us (doc/notes/meas-operating-point-transient.md). They print op_transient, the number of operating points that came from it. The noise bench's amplifier deck starts that way at every corner, and its pseudo-resistor term comes from a separate replica deck. The transient benches resolve currents to 1e-15 A and the small-signal benches to 1e-18 A (doc/notes/meas-transient-abstol.md). The headroom bench reads the tail current from the OTA's own supply current, with the tail on and with its gate at VDD (doc/notes/meas-headroom-supply.md).
 
 ## Sign-off
 
