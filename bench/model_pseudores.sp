@@ -23,7 +23,9 @@ ac lin 1 1k 1k
 let cpr = imag(-i(vsense)) / (2 * pi * 1k)
 print cpr
 
-option reltol=1e-3
+* The transient resolves currents to 1e-17 A. At 1e-18 the sixteen-unit stack's 3000 s did not
+* finish in 15 minutes at tt, and 1e-15, 1e-16 and 1e-17 gave the same I-V there within 15%.
+option reltol=1e-3 abstol=1e-17
 tran 2 3000 0 2
 let ipr = -i(vsense)
 wrdata pseudores_iv.txt v(b, a) ipr

@@ -151,12 +151,14 @@ def resistive_iv(time, voltage, current, start, points=41):
 
 # output conductance of the OTA
 
-def converged_region(vdiff, vd, vid, tolerance=1e-3):
+def converged_region(vdiff, vd, vid, tolerance=1e-3, wiggle=2e-6):
     """Mask of the sweep points about vd = 0 that form a smooth, symmetric run, and its reach in vd.
 
     The loop of the OTA deck makes vd + vid = vdiff at every true operating point. A point that
     failed and fell back to a transient one breaks that, or stops vd and vid from rising. The run is
     cut at the first such point on either side, and to the shorter of the two sides.
+    vid may step back by up to the wiggle: with the symmetric core the points at vd = +-20 mV sit
+    about 1.1 uV off the trend, against the OTA's 2.2 uV per 100 mV, and are true operating points.
     """
     vdiff, vd, vid = _checked(vdiff, vd, vid)
     order = np.argsort(vdiff)
@@ -169,7 +171,7 @@ def converged_region(vdiff, vd, vid, tolerance=1e-3):
     def last(step):
         index = centre
         while 0 <= index + step < len(vd) and good[index + step] and \
-                (vd[index + step] - vd[index]) * step > 0 and (vid[index + step] - vid[index]) * step > 0:
+                (vd[index + step] - vd[index]) * step > 0 and (vid[index + step] - vid[index]) * step > -wiggle:
             index += step
         return index
 

@@ -146,6 +146,25 @@ def test_converged_region_stops_at_a_failed_point():
     assert not mask[170] and not mask[30]
 
 
+def test_converged_region_keeps_a_small_wiggle_at_the_centre():
+    vdiff = np.linspace(-1.0, 1.0, 101)
+    vid = 2.2e-5 * vdiff
+    vid[49], vid[51] = 0.7e-6, -0.7e-6  # the points at -20 and +20 mV, as the symmetric core gives
+    vd = vdiff - vid
+    mask, reach = fit.converged_region(vdiff, vd, vid)
+    assert np.all(mask)
+    assert reach == pytest.approx(abs(vd[0]), rel=1e-9)
+
+
+def test_converged_region_stops_at_a_large_step_back():
+    vdiff = np.linspace(-1.0, 1.0, 101)
+    vid = 2.2e-5 * vdiff
+    vid[80] = vid[79] - 1e-4
+    vd = vdiff - vid
+    mask, reach = fit.converged_region(vdiff, vd, vid)
+    assert not mask[80] and mask[79]
+
+
 def test_converged_region_needs_its_centre():
     vdiff = np.linspace(-1.0, 1.0, 201)
     vd = vdiff.copy()
