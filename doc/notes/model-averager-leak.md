@@ -6,4 +6,6 @@ Two other stops came first and are mended. The stack's 3000 s I-V transient did 
 
 Not mended: the leak's form in model/bioamp.va and its fit. The pseudo-resistor's tanh fit still holds (v0 = 1.10 V, i0 = 7.5 fA at tt).
 
+A trial that was not kept carried the leak as i0 sinh(v / v0), fitted the same way (i0 = 47 aA, v0 = 107 mV at tt, within 37% of the I-V at its ends). At tt the model bench then gave model_thd 1.11 dB and dr_db 66.97 dB. At ff_hot the leak is linear over the whole sweep, so the sinh fit ran to the top of its range, and at ss_cold the transconductor deck (model_gm.sp), whose operating point now falls back to ngspice's transient with the averager's well diodes in place, gave a transconductance of -9.4e-18 S. The leak needs a form that is linear at ff_hot and steep at tt (for example the sum of a conductance and a sinh), and the transconductor deck an operating point that converges at ss_cold.
+
 Figures from `signoff sim signoff/bioamp.toml model --corner tt --samples 0`, OTA and CMFB extracted, and from the fits of bioamp/fit.py run on that folder's cmfb_iv.txt and pseudores_iv.txt.
