@@ -1,6 +1,6 @@
 # Biopotential amplifier for SKY130
 
-This IP is the analog front end of a wearable cardiac and muscle-monitoring chip. It is an AC-coupled, capacitive-feedback amplifier with a fully differential output, 40 dB of gain and at most 6 uVrms of input noise, and it drives the chip's SAR converter from one 1.7 V to 1.9 V supply between 0 C and 70 C, with no trim. The input capacitors block the electrodes' DC offset, the capacitor ratio sets the gain, and PMOS pseudo-resistors across the feedback capacitors give the DC path and a high-pass corner well below 1 Hz. The OTA is a fully differential, current-scaled folded cascode: each cascode branch carries about a tenth of an input device's current, so nearly all of the current goes into the weak-inversion PMOS input pair, which dominates the noise, while the long NMOS sinks keep the output resistance and the open-loop gain high (93.2 dB at tt on the schematic, from the ota_open bench of `make elements`).
+This IP is the analog front end of a wearable cardiac and muscle-monitoring chip. It is an AC-coupled, capacitive-feedback amplifier with a fully differential output, 40 dB of gain and at most 6 uVrms of input noise, and it drives the chip's SAR converter from one 1.7 V to 1.9 V supply between 0 C and 70 C, with no trim. The input capacitors block the electrodes' DC offset, the capacitor ratio sets the gain, and PMOS pseudo-resistors across the feedback capacitors give the DC path and a high-pass corner well below 1 Hz. The OTA is a fully differential, current-scaled folded cascode: each cascode branch carries about a tenth of an input device's current, so nearly all of the current goes into the weak-inversion PMOS input pair, which dominates the noise, while the long NMOS sinks keep the output resistance and the open-loop gain high (93.2 dB at tt on the schematic, from the ota_open bench of `make elements`). A watch (spice/watch.spice) looks at the OTA's gates and runs the reset again by itself when an electrode overload leaves the loop or the input common mode lost, so the outputs come back within about 10 ms instead of seconds to hours.
 
 ```
             Cfb, pseudo-resistor, reset switch
@@ -18,6 +18,7 @@ This IP is the analog front end of a wearable cardiac and muscle-monitoring chip
 
  iref, en --> bias (cascode bias lines, vcm = VDD/2) --> OTA, CMFB
  en, vbn  --> reset timer --> rst, rstb --> reset switches, CMFB averager
+ OTA gates --> watch --> reset timer (runs the reset again after an overload)
 ```
 
 ## Pins
@@ -27,7 +28,7 @@ This IP is the analog front end of a wearable cardiac and muscle-monitoring chip
 | inp, inn | input | Electrode inputs, AC-coupled, DC level anywhere from 0 V to VDD |
 | outp, outn | output | Differential output, common mode VDD/2, for a 10 pF load on each pin |
 | iref | input | Reference current, 1 uA into the pin |
-| en | input | Enable, active high. Each rising edge runs the reset of the summing nodes. With en tied to VDD the amplifier starts from linear supply ramps of 2 ms or faster to full scale. With a slower or exponentially settling supply, en must rise after the supply has settled (doc/notes/aux-reset-slow-supply.md). |
+| en | input | Enable, active high. Each rising edge runs the reset of the summing nodes, and the watch runs the same reset by itself after an overload. With en tied to VDD the amplifier starts from linear supply ramps of 2 ms or faster to full scale. With a slower or exponentially settling supply, en must rise after the supply has settled (doc/notes/aux-reset-slow-supply.md). |
 | vdd, vss | supply | 1.7 V to 1.9 V, and ground |
 
 ## Results
