@@ -1,6 +1,6 @@
 # Biopotential amplifier for SKY130: datasheet
 
-The IP is an AC-coupled, capacitive-feedback amplifier with a fully differential output and a fixed gain of 40 dB. It is the analog front end of a wearable cardiac and muscle-monitoring chip and drives the chip's SAR converter, 10 pF on each output. It runs from one 1.7 V to 1.9 V supply from 0 C to 70 C with no trim. The input capacitors block the electrodes' DC offset, the capacitor ratio Cin/Cfb of 100 sets the gain, and PMOS pseudo-resistors across the feedback capacitors set a high-pass corner far below 1 Hz. The OTA is a current-scaled folded cascode whose PMOS input pair takes nearly all of its current, so that the pair sets the noise.
+The IP is an AC-coupled, capacitive-feedback amplifier with a fully differential output and a fixed gain of 40 dB. It is the analog front end of a wearable cardiac and muscle-monitoring chip and drives the chip's SAR converter, 10 pF on each output. It runs from one 1.7 V to 1.9 V supply from 0 C to 70 C with no trim. The input capacitors block the electrodes' DC offset, the capacitor ratio Cin/Cfb of 100 sets the gain, and PMOS pseudo-resistors across the feedback capacitors set a high-pass corner of at most 1 Hz at every corner. The OTA is a current-scaled folded cascode whose PMOS input pair takes nearly all of its current, so that the pair sets the noise.
 
 ## Block diagram
 
