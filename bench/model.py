@@ -89,7 +89,7 @@ def characterise(folder, header, netlist):
     stage = fit.fit_transconductor(transfer.real("vid"), transfer.real("id"))
 
     chain = read_wrdata(folder / "cmfb_iv.txt")
-    leak = fit.fit_tanh(*fit.resistive_iv(chain.scale, chain.real("v(outp,oc)"), chain.real("ileak"), SETTLE))
+    leak = fit.fit_sinh(*fit.resistive_iv(chain.scale, chain.real("v(outp,oc)"), chain.real("ileak"), SETTLE))
     cavg = printed(cmfb, "cavg")
 
     # The OTA deck's sweep holds the CMFB, so the averager's leak is taken out of the output stage.
@@ -98,14 +98,14 @@ def characterise(folder, header, netlist):
     region, reach = fit.converged_region(sweep.scale, vd, vid)
     region &= abs(vid) < 0.3 * stage["imax"] / stage["gm"]
     current = fit.soft_clip(vid, stage["gm"], stage["imax"], stage["sharpness"])
-    current = current - leak["i0"] * fit.np.tanh(vd / 2 / leak["v0"])
+    current = current - leak["i0"] * fit.np.sinh(vd / 2 / leak["v0"])
     output = fit.fit_output_conductance(vd[region], current[region], inner=min(0.6, 0.75 * reach))
     print(f"sweep_reach_v = {reach:.4g}")
 
     # The cubic term at the tone's swing comes from the held outputs at 1 kHz, with the averager's
     # leak and the swing limit taken out.
     def known(v):
-        return (leak["i0"] * fit.np.tanh(v / 2 / leak["v0"])
+        return (leak["i0"] * fit.np.sinh(v / 2 / leak["v0"])
                 + output["clip_i"] * fit.np.sinh(fit.np.clip(v / 2 / output["clip_v"], -700, 700)))
 
     held = read_wrdata(folder / "ota_held.txt")

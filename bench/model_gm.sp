@@ -7,8 +7,10 @@ rref iref 0 10meg
 cref iref 0 0.5p
 ven enable 0 {vdd}
 ren enable en 1k
-vrst rst 0 0
-vrstb rstb 0 {vdd}
+* The averager's reset is held on, which ties avg to outp. With the outputs held that is its DC
+* level anyway, and at ss_cold the averager's nodes otherwise leave Newton's method no solution.
+vrst rst 0 {vdd}
+vrstb rstb 0 0
 
 * outputs held at mid-supply, so their currents are the OTA's short-circuit currents
 voutp outp 0 {vdd/2}

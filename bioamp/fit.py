@@ -126,6 +126,31 @@ def fit_tanh(voltage, current):
     return {"i0": float(i0), "v0": math.exp(log_v0)}
 
 
+def fit_sinh(voltage, current):
+    """i0 and v0 of i = i0 sinh(v / v0), fitted with relative weights to the odd part of the sweep.
+
+    The averager's single back-to-back pair conducts like a junction that opens with the voltage
+    across it, so its current grows faster than linearly instead of saturating.
+    """
+    voltage, current = odd_part(voltage, current)
+    weights = _relative_weights(current, floor=0.1)
+    span = np.max(voltage)
+
+    def solve(log_v0):
+        return _linear([np.sinh(voltage / math.exp(log_v0))], current, weights)
+
+    # At the top of the range the sinh is linear within 0.01% over the sweep, which is how the leak
+    # looks at ff_hot, so only the bottom edge is an error.
+    low, high = math.log(span / 50), math.log(span * 40)
+    log_v0 = golden_minimum(lambda x: solve(x)[1], low, high)
+    if log_v0 < low + 0.01:
+        raise MeasurementError(f"the sinh fit ends at the bottom of its range, v0 = {math.exp(log_v0):.3g} V")
+    (i0,), _ = solve(log_v0)
+    if i0 <= 0:
+        raise MeasurementError(f"the fitted leak current is {i0:.3g} A, not positive")
+    return {"i0": float(i0), "v0": math.exp(log_v0)}
+
+
 def resistive_iv(time, voltage, current, start, points=41):
     """I-V on a symmetric voltage grid from a slow sine, with the capacitive current averaged out.
 

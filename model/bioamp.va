@@ -25,7 +25,7 @@ module bioamp(inp, inn, outp, outn, iref, en, vdd, vss);
   parameter real clip_v = 0.03 from (0:inf);
   parameter real cout = 0.2e-12 from (-inf:inf);
 
-  // CMFB: capacitive averager with its leak chain, common-mode transconductance and its pole
+  // CMFB: capacitive averager with its leak, common-mode transconductance and its pole
   parameter real cavg = 0.5e-12 from [0:inf);
   parameter real leak_i = 1e-13 from [0:inf);
   parameter real leak_v = 0.1 from (0:inf);
@@ -120,8 +120,8 @@ module bioamp(inp, inn, outp, outn, iref, en, vdd, vss);
     // CMFB: averager, then the common-mode transconductance behind its pole
     vleak_p = V(outp, avg);
     vleak_n = V(outn, avg);
-    I(outp, avg) <+ cavg * ddt(vleak_p) + leak_i * tanh(vleak_p / leak_v);
-    I(outn, avg) <+ cavg * ddt(vleak_n) + leak_i * tanh(vleak_n / leak_v);
+    I(outp, avg) <+ cavg * ddt(vleak_p) + leak_i * sinh(min(max(vleak_p / leak_v, -40), 40));
+    I(outn, avg) <+ cavg * ddt(vleak_n) + leak_i * sinh(min(max(vleak_n / leak_v, -40), 40));
     I(cmctl, vss) <+ 1e-6 * (ddt(V(cmctl, vss)) / (2 * `M_PI * fcm) + V(cmctl, vss) - (V(avg, vss) - vref));
     I(outp, vss) <+ 0.5 * on * gcm * V(cmctl, vss);
     I(outn, vss) <+ 0.5 * on * gcm * V(cmctl, vss);

@@ -146,6 +146,26 @@ def test_converged_region_stops_at_a_failed_point():
     assert not mask[170] and not mask[30]
 
 
+def test_fit_sinh_recovers_a_junction_like_leak():
+    voltage = np.linspace(-0.57, 0.57, 41)
+    current = 4.7e-17 * np.sinh(voltage / 0.107) + 2e-17 * voltage ** 2  # even part, left out
+    leak = fit.fit_sinh(voltage, current)
+    assert leak["i0"] == pytest.approx(4.7e-17, rel=1e-3)
+    assert leak["v0"] == pytest.approx(0.107, rel=1e-3)
+
+
+def test_fit_sinh_rejects_a_leak_steeper_than_its_range():
+    voltage = np.linspace(-0.6, 0.6, 41)
+    with pytest.raises(MeasurementError):
+        fit.fit_sinh(voltage, 1e-40 * np.sinh(voltage / 0.005))
+
+
+def test_fit_sinh_takes_a_linear_leak_at_the_top_of_its_range():
+    voltage = np.linspace(-0.6, 0.6, 41)
+    leak = fit.fit_sinh(voltage, 3e-12 * voltage)
+    assert leak["i0"] / leak["v0"] == pytest.approx(3e-12, rel=1e-3)
+
+
 def test_converged_region_keeps_a_small_wiggle_at_the_centre():
     vdiff = np.linspace(-1.0, 1.0, 101)
     vid = 2.2e-5 * vdiff
