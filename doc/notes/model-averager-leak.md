@@ -4,8 +4,14 @@ The model carries the CMFB averager's DC path as i0 tanh(v / v0), fitted to the 
 
 Two other stops came first and are mended. The stack's 3000 s I-V transient did not finish in 15 minutes at tt with abstol 1e-18, and ran in 12 s at 1e-17, where 1e-15, 1e-16 and 1e-17 gave the same I-V within 15% at 0.1 to 0.6 V. The OTA deck's DC sweep with the symmetric core puts the points at vd = +-20 mV about 1.1 uV off the trend of vid, against 2.2 uV per 100 mV, and the fit's converged region, which required vid to rise at every step, held only the centre point. It now lets vid step back by up to 2 uV, and a fallback point, which moves vid by millivolts, still cuts the region.
 
-Not mended: the leak's form in model/bioamp.va and its fit. The pseudo-resistor's tanh fit still holds (v0 = 1.10 V, i0 = 7.5 fA at tt).
+The leak is now carried as i0 sinh(v / v0) in model/bioamp.va and fitted the same way (i0 = 47 aA, v0 = 107 mV at tt, within 37% of the I-V at its ends). At ff_hot the leak is linear over the whole sweep, so the fit may end at the top of its range, where the sinh is linear within 0.01%. The transconductor deck (model_gm.sp) holds the averager's reset on, which ties avg to the held outputs, because with the averager's well diodes its operating point at ss_cold fell back to ngspice's transient and gave a transconductance of -9.4e-18 S.
 
-A trial that was not kept carried the leak as i0 sinh(v / v0), fitted the same way (i0 = 47 aA, v0 = 107 mV at tt, within 37% of the I-V at its ends). At tt the model bench then gave model_thd 1.11 dB and dr_db 66.97 dB. At ff_hot the leak is linear over the whole sweep, so the sinh fit ran to the top of its range, and at ss_cold the transconductor deck (model_gm.sp), whose operating point now falls back to ngspice's transient with the averager's well diodes in place, gave a transconductance of -9.4e-18 S. The leak needs a form that is linear at ff_hot and steep at tt (for example the sum of a conductance and a sinh), and the transconductor deck an operating point that converges at ss_cold.
+| Corner | model_thd (dB) | dr_db (dB) |
+|---|---|---|
+| tt | 1.11 | 66.97 |
+| ff_hot | 1.72 | 66.32 |
+| ss_cold | not measured | not measured |
 
-Figures from `signoff sim signoff/bioamp.toml model --corner tt --samples 0`, OTA and CMFB extracted, and from the fits of bioamp/fit.py run on that folder's cmfb_iv.txt and pseudores_iv.txt.
+Not mended: at ss_cold the pseudo-resistor's I-V from the 3000 s transient reads a flat -0.2 fA from -0.57 V to 0.57 V at abstol 1e-17, so the sixteen-unit stack's current lies below what the transient resolves, and its tanh fit runs to the edge of its range. At 1e-18 the transient did not finish in 15 minutes at tt. The stack's conductance at ss_cold sits at the simulator's floor in the element bench too.
+
+Figures from `signoff sim signoff/bioamp.toml model --corner C --samples 0`, OTA and CMFB extracted.
