@@ -66,7 +66,7 @@ The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the three corners and with mismatch, holds each figure to the specification's locked limits in signoff/bioamp.limits.toml and to the project's own rows, and tries the planted faults in tests/faults/. Only a last line of SIGNOFF PASS is signed off. Today signoff/bioamp.toml ends in SIGNOFF OPEN, because the items in signoff/pending are open: start-up from supplies slower than 3 ms with en tied to VDD, the tail margin at ss_cold, whose bench cannot find the sixteen-unit pseudo-resistor's DC drift there, and the model's two rows, whose bench cannot fit the new averager's leak. signoff runs no antenna rules, so `make antenna` (Magic's antenna check on every drawn cell, part of `make test`) stands in, and a 'tool:' row in signoff/pending says so.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs every bench at the three corners and with mismatch, holds each figure to the specification's locked limits in signoff/bioamp.limits.toml and to the project's own rows, and tries the planted faults in tests/faults/. Only a last line of SIGNOFF PASS is signed off. Today signoff/bioamp.toml ends in SIGNOFF OPEN, because the items in signoff/pending are open: start-up from supplies slower than 3 ms with en tied to VDD, the tail margin at ss_cold, whose bench cannot find the sixteen-unit pseudo-resistor's DC drift there, and the model's two rows at ss_cold, where the model bench cannot resolve the sixteen-unit pseudo-resistor's current. signoff runs no antenna rules, so `make antenna` (Magic's antenna check on every drawn cell, part of `make test`) stands in, and a 'tool:' row in signoff/pending says so.
 
 The OTA and the CMFB are drawn by layout/core.py (`make layout`), and signoff/core.toml checks them: DRC in Magic and KLayout, LVS in netgen, capacitance extraction, the open-loop gain of the extracted OTA and a planted layout fault. It ends in SIGNOFF PASS. Every bench of signoff/bioamp.toml simulates these two cells from their extracted layout, and every other block from its schematic. The drawn areas, from signoff's figures in `signoff run signoff/core.toml`, are 43081 um2 for ota and 18720 um2 for cmfb. `make layout-png` draws doc/layout-ota.png and doc/layout-cmfb.png with KLayout's Python module ($PYTHON_EXE), and doc/notes/layout-core.md describes the layout and gives the figures measured on it.
 
