@@ -27,7 +27,9 @@ iinjn 0 gaten dc 0 ac 0 180
 * included. 500 us left the worst CMRR seed 10 dB low, and doubling to 40 ms moved the figures
 * by little (doc/notes/meas-operating-point-transient.md).
 * bioamp.startup prints op_transient, the number of operating points that the transient gave.
-optran 1 1 1 10u 20m 0
+* The step is 20 us here: with the watch in place 10 us stopped at ss_cold with 'timestep too
+* small', and 20 us gave the same phase margin within 0.04 deg.
+optran 1 1 1 20u 20m 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

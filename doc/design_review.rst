@@ -165,5 +165,5 @@ With the OTA and the CMFB drawn and extracted, the whole amplifier was read agai
      - ``ac``, ``cmrr``, ``loop_dm``, ``loop_cm``, ``enable`` and ``noise``, doc/notes/meas-operating-point-transient.md
    * - 34. A loop detector with a 20 mV threshold misses every electrode step up to about 40 mV, which rails the output.
      - serious
-     - Signed detection with a threshold of about 5 mV and a persistence that only a steady excess fills. The nfet pair that sets the threshold is W 4 um, L 4 um, about 40 fF on each summing node, because a smaller pair's offset (about 5 mV at one sigma) exceeded any usable threshold. Over 10 seeds at tt the offset is 1.75 mV at one sigma, and no row covers the watch over mismatch yet.
+     - Signed detection with a threshold of about 5 mV and a persistence that only a steady excess fills. The nfet pair that sets the threshold is W 8 um, L 8 um, about 160 fF on each summing node, because W 1, L 2 had about 5 mV of offset at one sigma and W 4, L 4 left one seed of 30 at its threshold, tripping at rest (doc/notes/aux-watch-mismatch.md). After a 25 mV step at ff_hot the reset leaves the output a few mV outside the settle criterion, which stays pending.
      - row ``recovery_differential_step`` with a 25 mV step (5.2 ms at tt, 8.6 ms at ss_cold, 3.2 ms at ff_hot)

@@ -34,11 +34,12 @@ xs1 vss vss lev1 lev1 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.5
 
 * gate pair, the only devices on the summing nodes
 * Their mismatch sets the loop threshold's spread. W 1 L 2 put 5 fF on each gate and gave about
-* 5 mV of offset (one sigma), W 4 L 4 puts 40 fF and gives about 2 mV with the mirrors below.
+* 5 mV of offset (one sigma), and W 4 L 4 gave 1.75 mV, which left one seed of 30 at ff_hot with
+* its threshold at zero. W 8 L 8 puts about 160 fF on each summing node, under 2% of Cin.
 xlt1 ltail vbn ltmid vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 60 nA, as the reference copy
 xlt2 ltmid vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgp dp gatep ltail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgn dn gaten ltail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgp dp gatep ltail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgn dn gaten ltail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * signed loop comparators
 * Each side's current is copied 15/16 against the other side's whole current, so a side wins only

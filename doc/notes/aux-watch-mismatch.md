@@ -1,14 +1,14 @@
 # Watch over mismatch
 
-The watch's loop threshold, about 5.3 mV at tt, is set by copying each side of its nfet pair 15/16 against the other. Its spread comes from the pair's mismatch and that of the mirrors. No row runs the watch over mismatch, but the rows with 30 seeds do run it, and in the tran10 bench at ff_hot seed 13 the 'below' comparator sits at its trip point at rest (its output at 0.76 V, mid-rail, 50 ms into the run) and the loop timer for 'below' fills (0.38 V of its 0.45 V threshold at 50 ms). ngspice then crawls: 0.1 s of that run took 126 s with 104155 Newton iterations for 6081 timepoints, where every other seed runs the whole second in about 15 s, and the run reaches signoff's 30-minute limit. The row thd_10hz_mismatch therefore has no figure for seed 13.
+The watch's loop threshold, about 5.3 mV at tt, is set by copying each side of its nfet pair 15/16 against the other. Its spread comes from the pair's mismatch and that of the mirrors. No row runs the watch over mismatch, but the rows with 30 seeds do run it, and in the tran10 bench at ff_hot seed 13 the 'below' comparator sits at its trip point at rest (its output at 0.76 V, mid-rail, 50 ms into the run) and the loop timer for 'below' fills (0.38 V of its 0.45 V threshold at 50 ms). ngspice then crawls: 0.1 s of that run took 126 s with 104155 Newton iterations for 6081 timepoints, where every other seed runs the whole second in about 15 s, and the run reaches signoff's 30-minute limit. With the W 4, L 4 pair the row thd_10hz_mismatch had no figure for seed 13, and thd_mismatch and gain_mismatch missed in seed 13 at tt (whole `bash .ci/run` of this revision).
 
 | Gate pair | Load on each summing node | Offset (one sigma, tt) | Result |
 |---|---|---|---|
 | W 1 um, L 2 um | about 5 fF | about 5 mV | offset larger than any usable threshold |
-| W 4 um, L 4 um (kept) | about 40 fF | 1.75 mV over 10 seeds | every recovery and no-trip row met at the three corners; seed 13 of 30 at ff_hot at its threshold |
+| W 4 um, L 4 um | about 40 fF | 1.75 mV over 10 seeds | every recovery and no-trip row met at the three corners before the sixteen-unit stack; seed 13 of 30 at its threshold at ff_hot, and at tt too, where the watch tripped at rest during the 1 kHz tone (-22.1 dBc, 39.34 dB), and with the new stack the reset after a 100 mV step at ff_hot left the outputs outside the settle criterion |
 | W 6 um, L 6 um | about 90 fF | not measured | tran10 at ff_hot over 30 seeds -65.7 dBc worst with no stalled seed; after a 100 mV step at ff_hot the reset leaves -24 mV across the outputs against the settle criterion's 20 mV |
-| W 8 um, L 8 um | about 160 fF | not measured | tran10 at ff_hot over 30 seeds -65.7 dBc worst; after a 25 mV step at ff_hot the settle criterion is not met within 21 ms |
+| W 8 um, L 8 um (kept) | about 160 fF | not measured | tran10 at ff_hot over 30 seeds -65.7 dBc worst, every no-trip and common-mode recovery row met at the three corners, loop recovery met at tt and ss_cold and after a 100 mV step at ff_hot; after a 25 mV step at ff_hot the settle criterion is not met within 21 ms |
 
-A larger pair loads the summing nodes more, which changes what the reset leaves after a railed output, and the two larger pairs each missed one recovery case at ff_hot. The threshold cannot rise much either, because a 25 mV step leaves only about 7.6 mV across the gates. The next attempt is to cancel the pair's offset, for example by sampling it while the reset holds the summing nodes together, rather than to grow the pair.
+A larger pair loads the summing nodes more, which changes what the reset leaves after a railed output, and every size missed one recovery case at ff_hot once the sixteen-unit stack was in, by a few millivolts of differential output against the settle criterion's 20 mV. The W 8, L 8 pair is kept, since a watch that trips at rest in one chip of thirty is worse than a reset that leaves a few millivolts more in one case at ff_hot. The threshold cannot rise much either, because a 25 mV step leaves only about 7.6 mV across the gates. The next attempt is to cancel the pair's offset, for example by sampling it while the reset holds the summing nodes together, rather than to grow the pair.
 
 Figures from `signoff sim signoff/bioamp.toml tran10 --corner ff_hot --samples 30 -j 4` and `signoff sim signoff/bioamp.toml recover --corner tt,ss_cold,ff_hot --samples 0 -j 2` with the pair changed in spice/watch.spice, and from a copy of seed 13's tran10 deck cut to 0.05 s and 0.1 s with the watch's nodes written out (run by hand with the run folder's start-up file).

@@ -25,7 +25,7 @@ For example, a 100 mV step between the electrodes at tt rails the outputs and le
 
 ## Measured figures
 
-All figures are from the schematic of the watch with the OTA and CMFB from their extracted layout and every other block from its schematic, run by `signoff sim signoff/bioamp.toml BENCH --corner C --samples 0` (rows of the project's own, benches recover, cmrecover and notrip).
+The table below was measured with a W 4, L 4 gate pair and the first release's pseudo-resistor. The figures of this revision are in the datasheet and in signoff's table of the whole run. All figures are from the schematic of the watch with the OTA and CMFB from their extracted layout and every other block from its schematic, run by `signoff sim signoff/bioamp.toml BENCH --corner C --samples 0` (rows of the project's own, benches recover, cmrecover and notrip).
 
 | Row or figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -63,7 +63,7 @@ Start-up from enable gives one reset (rst falls at 96 us at tt and 104 us at ss_
 
 With the watch's kick on the reset timer, Newton's method, gmin stepping and source stepping no longer find the amplifier's DC operating point, and every bench that starts from it takes the 20 ms start-up transient instead (op_transient reads 2 in the cmrr bench). Since that transient settles (doc/notes/meas-operating-point-transient.md), CMRR over 30 seeds at tt reads 88.8 to 113.6 dB with the watch, the sixteen-unit pseudo-resistor and the symmetric core (`signoff sim signoff/bioamp.toml cmrr --corner tt --samples 30 -j 2`). The benches that step at 0.5 us were slow with the watch only because of their abstol of 1e-18, and at 1e-15 the tran deck at ss_cold runs in 11 s for 1.5 ms (doc/notes/meas-transient-abstol.md).
 
-The loop threshold comes from a pair of W 4, L 4, which puts about 40 fF on each summing node, about ten times the few femtofarads that were aimed at, because a smaller pair's offset was larger than any usable threshold (see "Offset of the watch's loop comparators"). Over 10 mismatch seeds at tt the offset spread is 1.75 mV (one sigma) against a threshold of 5.26 mV, so a chip at about three sigma would see its threshold near zero on one side. Its timer would then follow the sign of any signal and still not fill on a zero-mean one, but a larger offset would trip at rest. No row covers the watch over mismatch yet.
+The loop threshold comes from a pair of W 8, L 8, which puts about 160 fF on each summing node, far more than the few femtofarads that were aimed at, because a smaller pair's offset was larger than any usable threshold. With W 4, L 4 the offset spread over 10 seeds at tt was 1.75 mV (one sigma) against a threshold of 5.26 mV, and one seed of 30 sat at its threshold and tripped at rest (see "Watch over mismatch"). No row covers the watch over mismatch by itself; the rows with 30 seeds run it.
 
 Differential steps that leave less than the threshold across the gates are not caught. They leave the outputs offset or softly clipped, and only the high-pass time constant brings them back (seconds to hours, depending on the corner). The recovery bench was run with smaller steps (`signoff sim signoff/bioamp.toml recover --corner C --samples 0 --at dstep=...`) to find where the watch starts to act:
 

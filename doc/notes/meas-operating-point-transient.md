@@ -19,7 +19,7 @@ Each figure below comes from one run folder of `signoff sim signoff/bioamp.toml 
 | noise, ss_cold, vn_uvrms (uVrms) | 3.241 | 3.243 | 3.243 |
 | enable, ss_cold, electrodes at 0 V, settle_us (us) | 83.14 (ngspice's default of 10 us) | 83.08 | 83.78 |
 
-With a step of 0.5 us the CMRR seed gave 68.58, 70.03, 70.20 and 70.23 dB after 2, 5, 10 and 20 ms, and 20 ms took 578 s. A step of 10 us gives the same figure within 0.01 dB in 14 s. In loop_dm at ss_cold, steps of 1, 2 and 5 us stopped the transient with 'timestep too small' at 5 to 20 ms, while 10 and 20 us ran through, so every bench uses `optran ... 10u 20m`.
+With a step of 0.5 us the CMRR seed gave 68.58, 70.03, 70.20 and 70.23 dB after 2, 5, 10 and 20 ms, and 20 ms took 578 s. A step of 10 us gives the same figure within 0.01 dB in 14 s. In loop_dm at ss_cold, steps of 1, 2 and 5 us stopped the transient with 'timestep too small' at 5 to 20 ms, while 10 and 20 us ran through, so the benches use `optran ... 10u 20m`. With the watch in place, loop_dm at ss_cold stopped the same way at 10 us in a whole run and ran through at 5 and 20 us, so loop_dm uses 20 us, which gave 90.51, 90.71 and 90.30 deg at tt, ss_cold and ff_hot.
 
 The figures that moved are CMRR (10.7 dB in seed 4), the noise (0.23 uVrms at tt and 0.44 uVrms at ff_hot), the common-mode phase margin at ss_cold (0.46 deg) and f_high at ss_cold (0.15%). The rest moved by less than the last digit that the table prints. Over the 30 seeds at tt, CMRR now reads 70.22 to 71.37 dB, where it read 59.51 to 71.37 dB (`signoff sim signoff/bioamp.toml cmrr --corner tt --samples 30 -j 2`).
 
