@@ -21,3 +21,5 @@ Each was a copy of the drift deck at zero offset, written by bench/headroom.py's
 | KLU with a separate op at each of the 102 points | 18 points fall back, and the converged points give currents of -1e-10 to 1e-9 A at random where the stack carries well under a femtoampere, so single operating points do not resolve the stack with the default abstol either |
 
 The row stays pending with the best figure of the eight-unit stack, 55.5 mV worst of 30 samples with the OTA and the CMFB extracted. A drift from the sixteen-unit stack needs a form of the sweep that the solver carries at ss_cold, for example the stack's units solved one at a time with their series current matched in Python.
+
+At tt the drift sweep converges with sixteen units: `signoff sim signoff/bioamp.toml headroom --corner tt --samples 0` gives a drift of -13.1 mV, a tail limit of 205.8 mV and a margin of 192.6 mV, so the main job's headroom bench runs.
