@@ -50,38 +50,41 @@ The figures below were simulated at three corners: tt (typical process, 1.8 V, 2
 
 | Parameter | Conditions | Least | Typical | Greatest | Unit | Source |
 |---|---|---|---|---|---|---|
-| Gain | 1 kHz, 10 mVpp, transient | 39.89 | 39.90 | 39.91 | dB | extracted core, tran |
-| Gain | 1 kHz, small signal | 39.88 | 39.90 | 39.92 | dB | extracted core, ac |
-| Gain over mismatch | 1 kHz, 10 mVpp, tt, 30 seeds | 39.90 | | 39.91 | dB | extracted core, tran |
-| Upper -3 dB corner | | 9.79 | 10.75 | 11.50 | kHz | extracted core, ac |
-| Lower -3 dB corner | see the application note | 1.9e-4 | 0.012 | 1.61 | Hz | extracted core, ac |
-| THD | 1 kHz, 10 mVpp, tone starting abruptly | -89.8 | -89.0 | -85.2 | dBc | extracted core, tran |
-| THD | 1 kHz, 10 mVpp, tone raised over a quarter period | -92.6 | -92.6 | -89.9 | dBc | extracted core, model bench |
-| THD over mismatch | 1 kHz, 10 mVpp, tt, 30 seeds | -94.1 | | -77.6 | dBc | extracted core, tran |
-| THD | 10 Hz, 10 mVpp | -93.2 | -93.2 | -64.4 | dBc | extracted core, tran10 |
-| THD over mismatch | 10 Hz, 10 mVpp, ff_hot, 30 seeds | -61.6 | | -48.3 | dBc | extracted core, tran10 (misses the -60 dBc aim) |
-| Input-referred noise | 10 Hz to 5 kHz | 3.24 | 3.70 | 4.41 | uVrms | extracted core, noise |
-| Input-referred noise density | 1 kHz | 45.4 | 48.5 | 53.3 | nV/sqrt(Hz) | extracted core, noise |
-| Input-referred noise density | 10 Hz | 273 | 607 | 882 | nV/sqrt(Hz) | extracted core, noise |
-| CMRR | 50 Hz, tt, 30 seeds | 59.5 | | 71.4 | dB | extracted core, cmrr |
-| Supply current | tt, iref included | | 24.4 | | uA | extracted core, idd |
-| Input common-mode margin of the tail | ss_cold, 0.25 V swing, 30 seeds | 55.5 | | 73.8 | mV | extracted core, headroom |
-| Phase margin, differential loop | | 90.4 | 90.5 | 90.7 | deg | extracted core, loop_dm |
-| Phase margin, common-mode loop | | 74.6 | 75.0 | 76.3 | deg | extracted core, loop_cm |
-| Settling after a 2 ms supply ramp | en tied to VDD, electrodes at 0, VDD/2, VDD | 76.6 | 95.3 | 122.3 | us | extracted core, ramp |
-| Settling after en rises | electrodes at 0, VDD/2, VDD | 69.3 | 76.0 | 83.7 | us | extracted core, enable |
-| Differential offset after the reset | tt, 30 seeds | 0.008 | | 1.30 | mV | extracted core, tran |
-| Output common mode against VDD/2 | after the reset, tt, 30 seeds | 0.07 | | 5.48 | mV | extracted core, tran |
-| Open-loop gain of the OTA | drawn core alone | 91.4 | 93.2 | 93.2 | dB | extracted layout, core.toml |
-| Input at 1% THD | 1 kHz, tt and ff_hot (ss_cold: see the model section) | 21.9 | 21.9 | 22.4 | mVpp | model |
-| Dynamic range | input at 1% THD over the model's noise, 10 Hz to 5 kHz | 66.8 | 67.7 | 75.1 | dB | model (ss_cold 75.1 is not credible, see the model section) |
-| Model THD against the transistors | 1 kHz, 10 mVpp | 1.07 | 1.84 | 1.84 | dB | model bench |
+| Gain | 1 kHz, 10 mVpp, transient | 39.90 | 39.91 | 39.92 | dB | extracted core, tran |
+| Gain | 1 kHz, small signal | 39.90 | 39.90 | 39.92 | dB | extracted core, ac |
+| Gain over mismatch | 1 kHz, 10 mVpp, tt, 30 seeds | 39.91 | | 39.92 | dB | extracted core, tran |
+| Upper -3 dB corner | | 9.37 | 10.24 | 11.00 | kHz | extracted core, ac |
+| Lower -3 dB corner | see the application note | | 0.0050 | 0.62 | Hz | schematic, pseudores (tt); extracted core, ac (ff_hot) |
+| THD | 1 kHz, 10 mVpp, tone starting abruptly | -93.6 | -93.6 | -89.5 | dBc | extracted core, tran |
+| THD | 1 kHz, 10 mVpp, tone raised over a quarter period, tt and ff_hot | -93.8 | -93.8 | -92.1 | dBc | extracted core, model bench |
+| THD over mismatch | 1 kHz, 10 mVpp, tt, 30 seeds | -94.7 | | -82.0 | dBc | extracted core, tran |
+| THD | 10 Hz, 10 mVpp | -93.2 | -93.2 | -82.1 | dBc | extracted core, tran10 |
+| THD over mismatch | 10 Hz, 10 mVpp, ff_hot, 30 seeds (power mean -72.6) | -81.0 | | -65.7 | dBc | extracted core, tran10 |
+| Input-referred noise | 10 Hz to 5 kHz | 3.24 | 3.47 | 4.06 | uVrms | extracted core, noise |
+| Input-referred noise density | 1 kHz | 45.5 | 48.7 | 54.1 | nV/sqrt(Hz) | extracted core, noise |
+| Input-referred noise density | 10 Hz | 263 | 276 | 496 | nV/sqrt(Hz) | extracted core, noise |
+| CMRR | 50 Hz, tt, 30 seeds | 88.0 | | 115.2 | dB | extracted core, cmrr |
+| Supply current | tt, iref included | | 24.7 | | uA | extracted core, idd |
+| Input common-mode margin of the tail | 0.25 V swing | | 192.6 | | mV | extracted core, headroom at tt; not measured at ss_cold (see below) |
+| Phase margin, differential loop | | 90.3 | 90.5 | 90.7 | deg | extracted core, loop_dm |
+| Phase margin, common-mode loop | | 73.2 | 73.3 | 82.6 | deg | extracted core, loop_cm |
+| Settling after a 2 ms supply ramp | en tied to VDD, electrodes at 0, VDD/2, VDD | 77.6 | 96.2 | 122.8 | us | extracted core, ramp |
+| Settling after en rises | electrodes at 0, VDD/2, VDD | 70.3 | 76.8 | 84.7 | us | extracted core, enable |
+| Settling after a differential electrode step | 25 mV and 100 mV, the watch's reset | 3.18 | 5.21 | not met | ms | extracted core, recover (ff_hot after 25 mV misses 20 ms) |
+| Differential offset after the reset | tt, 30 seeds | 0.02 | | 0.91 | mV | extracted core, tran |
+| Output common mode against VDD/2 | after the reset, tt, 30 seeds | 0.51 | | 7.39 | mV | extracted core, tran |
+| Open-loop gain of the OTA | drawn core alone | 92.98 | 93.16 | 93.16 | dB | extracted layout, ota_open |
+| Input at 1% THD | 1 kHz, tt and ff_hot | 20.1 | 20.1 | 20.7 | mVpp | model |
+| Dynamic range | input at 1% THD over the model's noise, 10 Hz to 5 kHz, tt and ff_hot | 66.3 | 67.0 | 67.0 | dB | model |
+| Model THD against the transistors | 1 kHz, 10 mVpp, tt and ff_hot | 1.35 | 1.35 | 1.78 | dB | model bench |
 
-Least and greatest are over tt, ss_cold and ff_hot, or over the 30 seeds where the conditions say so, and typical is tt. The lower corner at ss_cold comes from a small-signal operating point that the ac bench reaches by 500 us of start-up transient, so it reads low (the model's pseudo-resistor conductance gives 1.5e-4 Hz there). At ss_cold the model's 1% THD input rests on a swing limit extrapolated from 0.54 V apart, because the OTA deck's DC points fail beyond it (doc/notes/model-block-sweeps.md). The model's integrated noise (3.20, 2.98 and 3.60 uVrms at tt, ss_cold and ff_hot) is lower than the noise row's, which adds the summing-node thermal noise in a way that errs high (doc/notes/meas-noise-correction.md). With the noise row's 4.41 uVrms the dynamic range at ff_hot would be 65.1 dB.
+Least and greatest are over tt, ss_cold and ff_hot, or over the 30 seeds where the conditions say so, and typical is tt. The ac bench's operating point at tt and ss_cold comes from its start-up transient, in which the pseudo-resistors' inner nodes are still settling, so its lower corner reads low there (5.8e-5 Hz at tt); the table gives the element bench's 0.0050 Hz at tt instead, and at ss_cold the stack's conductance lies at the simulator's floor. The tail margin at ss_cold, where the specification sets it, has no figure, because the headroom bench's DC sweep of the sixteen-unit pseudo-resistor does not converge there (doc/notes/meas-headroom-sixteen-units.md); the first release's eight-unit stack gave 55.5 mV in the worst of 30 seeds. The model bench stops at ss_cold, where it cannot resolve the pseudo-resistor's current (doc/notes/model-averager-leak.md), so the model's figures are for tt and ff_hot.
 
-The source column names where a figure comes from. "Extracted core" means the OTA and the CMFB simulated from their extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, which signoff's own table calls "on the schematic". "Model" means the Verilog-A model fitted at the same corner. Every figure in the table is from `make signoff` (`signoff run signoff/bioamp.toml` and `signoff run signoff/core.toml`) of 2026-12-25 at 21:27 UTC on commit 4fb0046, which took 23 minutes on this 8-core machine, except the noise densities, which were read from the noise bench's density.txt of `signoff sim signoff/bioamp.toml noise --corner tt,ss_cold,ff_hot --samples 0` on the same design.
+The source column names where a figure comes from. "Extracted core" means the OTA and the CMFB simulated from their extracted layout (capacitance only) and every other block, the watch included, from its schematic with estimated wire loads, which signoff's own table calls "on the schematic". "Model" means the Verilog-A model fitted at the same corner. Every figure in the table is from `bash .ci/run` (`make test`, which runs `signoff run signoff/bioamp.toml` and `signoff run signoff/core.toml`) of 2026-12-26 on commit cfb3aa9, which took 23 minutes of wall time and 159 CPU-minutes on this 8-core machine. The exceptions are the noise densities, read from the same run's density.txt of the noise bench, the lower corner at tt, from the pseudores element bench of the same run (`make elements`), and the tail margin at tt, from `signoff sim signoff/bioamp.toml headroom --corner tt --samples 0` on the same design.
 
 ## Curves
+
+The curves below were drawn by `make plots` from the first release's runs of 2026-12-25, before the watch, the sixteen-unit pseudo-resistor and the new averager, and were not redrawn for this revision. Its lower corner at ff_hot is 0.62 Hz instead of 1.6 Hz, and its noise at ff_hot 4.06 instead of 4.41 uVrms.
 
 Gain and phase against frequency (bench ac, extracted core):
 
@@ -109,7 +112,7 @@ Recovery from a 100 mV differential electrode step without the watch (model of t
 
 ## Area
 
-The OTA and the CMFB are drawn (layout/core.py). Their drawn areas, from signoff's figures in `signoff run signoff/core.toml`, are 43081 um2 for the OTA and 14651 um2 for the CMFB.
+The OTA and the CMFB are drawn (layout/core.py). Their drawn areas, from signoff's figures in `signoff run signoff/core.toml`, are 43081 um2 for the OTA and 18720 um2 for the CMFB.
 
 ![OTA layout](layout-ota.png)
 
@@ -119,11 +122,11 @@ The other blocks are not drawn yet. Their area was estimated from the netlists, 
 
 ## Behavioural model
 
-model/bioamp.va is a continuous-time Verilog-A model with the same pins, compiled by OpenVAF (`make model`, into build/model/bioamp.osdi) and loaded by every simulation through signoff's `[spice] osdi`. It holds the capacitor network, the OTA as a soft-clipping transconductor behind a second pole with its output conductance, cubic term and swing limit, the CMFB as its averager with the leak chain's saturating I-V and a common-mode transconductance behind a pole, the pseudo-resistor's saturating I-V with its thermal noise, the OTA's white and flicker noise referred to the input, the supply current, the reference input and en as smooth switches, and the reset as a first-order timer.
+model/bioamp.va is a continuous-time Verilog-A model with the same pins, compiled by OpenVAF (`make model`, into build/model/bioamp.osdi) and loaded by every simulation through signoff's `[spice] osdi`. It holds the capacitor network, the OTA as a soft-clipping transconductor behind a second pole with its output conductance, cubic term and swing limit, the CMFB as its averager with the leak's I-V as a sinh and a common-mode transconductance behind a pole, the pseudo-resistor's saturating I-V with its thermal noise, the OTA's white and flicker noise referred to the input, the supply current, the reference input and en as smooth switches, and the reset as a first-order timer.
 
 The model bench (bench/model.py) fits every parameter at each corner from block decks of the same netlist that signoff simulates (bench/model_*.sp). Among those, the output stage's cubic term comes from a 1 kHz sine on the held outputs, because the DC sweep misses part of it (doc/notes/model-output-stage.md). The supply threshold, the iref slope and the reset switch's conductance are fixed values of the model, not fitted. The model does not carry the pumping of the pseudo-resistors' wells after an abrupt change of signal level, which adds a second harmonic that decays over tens of milliseconds at ff_hot and seconds at tt (doc/notes/model-thd-mechanism.md).
 
-`make records` runs the model's longer records at every corner with a few transistor points, and `make plots` draws them. The model is compared with the transistors at 1 kHz and 10 mVpp, where it agrees within 1.1 to 1.8 dB. Away from that point the curves show where it does not hold, and those records should be read with that in mind:
+`make records` runs the model's longer records at every corner with a few transistor points, and `make plots` draws them. The model is compared with the transistors at 1 kHz and 10 mVpp, where it agrees within 1.1 to 1.8 dB (first release; 1.35 and 1.78 dB at tt and ff_hot on this revision). The records and the table below are from the first release, and `make records` was not rerun on this revision. Away from that point the curves show where it does not hold, and those records should be read with that in mind:
 
 | Point | Corner | Transistors | Model |
 |---|---|---|---|
