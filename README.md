@@ -33,34 +33,44 @@ This IP is the analog front end of a wearable cardiac and muscle-monitoring chip
 
 ## Results
 
-The figures below are signoff's own table from `make signoff` (`signoff run signoff/bioamp.toml`) of 2026-12-25 at 21:27 UTC on commit 4fb0046, on the design of this revision. The datasheet, doc/datasheet.md, gives them by corner with the curves and the application notes. The OTA and the CMFB are simulated from their extracted layout (capacitance only) and every other block from its schematic with estimated wire loads between blocks, which signoff's table calls "on the schematic" because part of the circuit is still schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C). Rows with mismatch use 30 fixed seeds. The last six rows are the project's own.
+The figures below are signoff's own table from `bash .ci/run` (`make test`, which runs `signoff run signoff/bioamp.toml`) of 2026-12-26 on commit cfb3aa9, on the design of this revision. It took 23 minutes of wall time and 159 CPU-minutes on this 8-core machine. The datasheet, doc/datasheet.md, gives the figures by corner with the application notes. The OTA and the CMFB are simulated from their extracted layout (capacitance only) and every other block from its schematic with estimated wire loads between blocks, which signoff's table calls "on the schematic" because part of the circuit is still schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C). Rows with mismatch use 30 fixed seeds. The rows after the stretch high-pass row are the project's own.
 
-| Row | Limit | Worst | Where | Range | Bench |
-|---|---|---|---|---|---|
-| Gain, 10 mVpp at 1 kHz, transient, tt alone (dB) | 39.5 to 40.5 | 39.90 | tt | | tran |
-| Gain, 10 mVpp at 1 kHz, transient (dB) | 39.5 to 40.5 | 39.89 | ff_hot | 39.89 to 39.91 | tran |
-| Midband gain at 1 kHz (dB) | 39.5 to 40.5 | 39.88 | ff_hot | 39.88 to 39.92 | ac |
-| Upper -3 dB corner (kHz) | at least 5 | 9.79 | ff_hot | 9.79 to 11.50 | ac |
-| THD, 10 mVpp at 1 kHz (dBc) | at most -60 | -85.2 | ff_hot | -89.8 to -85.2 | tran |
-| Input noise, 10 Hz to 5 kHz (uVrms) | at most 6 | 4.41 | ff_hot | 3.24 to 4.41 | noise |
-| CMRR at 50 Hz, worst of 30 seeds at tt (dB) | at least 50 | 59.5 | tt seed 4 | 59.5 to 71.4 | cmrr |
-| Supply current at tt, iref included (uA) | at most 60 | 24.4 | tt | | idd |
-| Tail margin, worst of 30 seeds at ss_cold (mV) | at least 0 | 55.5 | ss_cold seed 18 | 55.5 to 73.8 | headroom |
-| Differential loop phase margin (deg) | at least 55 | 90.4 | ff_hot | 90.4 to 90.7 | loop_dm |
-| Common-mode loop phase margin (deg) | at least 55 | 74.6 | ss_cold | 74.6 to 76.3 | loop_cm |
-| Settling after a 2 ms supply ramp, electrodes at 0, VDD/2, VDD (us) | at most 500 | 122 | ss_cold, VDD | 77 to 122 | ramp |
-| Settling after enable, electrodes at 0, VDD/2, VDD (us) | at most 200 | 84 | ss_cold, VDD/2 | 69 to 84 | enable |
-| High-pass corner at tt (Hz), stretch | at most 1 | 0.012 | tt | | ac |
-| Model THD against transistors at 1 kHz (dB) | at most 3 | 1.84 | tt | 1.07 to 1.84 | model |
-| Dynamic range on the model (dB), stretch | at least 66 | 66.8 | ff_hot | 66.8 to 75.1 | model |
-| THD at 1 kHz, worst of 30 seeds at tt (dBc) | at most -60 | -77.6 | tt seed 15 | -94.1 to -77.6 | tran |
-| Gain at 1 kHz, worst of 30 seeds at tt (dB) | 39.5 to 40.5 | 39.90 | tt seed 20 | 39.90 to 39.91 | tran |
-| Differential offset after the reset, worst of 30 seeds at tt (mV) | at most 20 | 1.30 | tt seed 21 | 0.01 to 1.30 | tran |
-| Output common mode against VDD/2, worst of 30 seeds at tt (mV) | at most 10 | 5.48 | tt seed 10 | 0.07 to 5.48 | tran |
-| THD, 10 mVpp at 10 Hz (dBc) | at most -60 | -64.4 | ff_hot | -93.2 to -64.4 | tran10 |
-| THD at 10 Hz, worst of 30 seeds at ff_hot (dBc) | at most -60 | **-48.3, missed** | ff_hot seed 17 | -61.6 to -48.3 | tran10 |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole amplifier on transistors amplifies a 1 kHz, 10 mVpp differential input | at least 39.5, at most 40.5 | 39.911 | dB | tt | 39.911 | 39.911 | met on the schematic |
+| whole amplifier on transistors amplifies a 1 kHz, 10 mVpp differential input, at every corner | at least 39.5, at most 40.5 | 39.898 | dB | ff_hot | 39.898 | 39.92 | met on the schematic |
+| midband differential gain at 1 kHz | at least 39.5, at most 40.5 | 39.897 | dB | ff_hot | 39.897 | 39.915 | met on the schematic |
+| upper -3 dB corner | at least 5000 | 9373.8 | Hz | ff_hot | 9373.8 | 11001 | met on the schematic |
+| THD for a 10 mVpp differential input at 1 kHz | at most -60 | -89.547 | dBc | ss_cold | -93.617 | -89.547 | met on the schematic |
+| input-referred noise integrated from 10 Hz to 5 kHz by .noise | at most 6 | 4.0562 | uVrms | ff_hot | 3.2425 | 4.0562 | met on the schematic |
+| CMRR at 50 Hz, worst of the fixed-seed mismatch samples | at least 50 | 88.033 | dB | tt sample 14 | 88.033 | 115.23 | met on the schematic |
+| supply current at 1.8 V and 27 C, reference current included | at most 60 | 24.681 | uA | tt | 24.681 | 24.681 | met on the schematic |
+| input common-mode rise, drift at a 0.25 V output swing included, that the input tail takes before its current falls 1% | at least 0 |  | mV |  |  |  | not measured |
+| phase margin of the differential loop | at least 55 | 90.299 | deg | ff_hot | 90.299 | 90.713 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 55 | 73.157 | deg | ss_cold | 73.157 | 82.611 | met on the schematic |
+| bias, common-mode loop and summing nodes settle after a 2 ms supply ramp, electrodes at ecm times VDD | at most 500 | 122.82 | us | ss_cold ecm=0.5 | 77.634 | 122.82 | met on the schematic |
+| bias, common-mode loop and summing nodes settle after enable rises, electrodes at ecm times VDD | at most 200 | 84.656 | us | ss_cold ecm=0.5 | 70.276 | 84.656 | met on the schematic |
+| model THD at 1 kHz against the transistors' THD at the same corner | at most 3 |  | dB |  |  |  | not measured |
+| input at 1% THD over integrated input noise, on the model | at least 66 |  | dB |  |  |  | not measured (stretch) |
+| lower -3 dB corner | at most 1 | 5.8053e-05 | Hz | tt | 5.8053e-05 | 5.8053e-05 | met on the schematic (stretch) |
+| THD for a 10 mVpp differential input at 1 kHz, worst of the mismatch samples | at most -60 | -82.035 | dBc | tt sample 14 | -94.74 | -82.035 | met on the schematic |
+| gain at 1 kHz, 10 mVpp, worst of the mismatch samples | at least 39.5, at most 40.5 | 39.906 | dB | tt sample 3 | 39.906 | 39.919 | met on the schematic |
+| differential output offset that the reset leaves, before any signal, worst of the mismatch samples | at most 20 | 0.9091 | mV | tt sample 19 | 0.021148 | 0.9091 | met on the schematic |
+| output common mode against VDD/2 after the reset, worst of the mismatch samples, as the settle criterion asks | at most 10 | 7.3911 | mV | tt sample 21 | 0.50912 | 7.3911 | met on the schematic |
+| THD for a 10 mVpp differential input at 10 Hz, the lower end of the noise band, read from 0.6 s after the tone starts | at most -60 | -82.064 | dBc | ff_hot | -93.245 | -82.064 | met on the schematic |
+| lower -3 dB corner from the ac bench at every corner; at tt and ss_cold its operating point falls back to a start-up transient that leaves the pseudo-resistors unsettled, so it reads low there, and the pseudores element bench gives 0.005 Hz at tt | at most 1 | 0.61766 | Hz | ff_hot | 4.5662e-05 | 0.61766 | met on the schematic |
+| THD for a 10 mVpp differential input at 10 Hz, worst of the fixed-seed mismatch samples | at most -60 | -65.72 | dBc | ff_hot sample 11 | -81.019 | -65.72 | met on the schematic |
+| settle criterion holds again after a differential electrode step, from the step | at most 20000 | 21000 | us | ff_hot dstep=0.025 | 3183.4 | 21000 | missed on the schematic |
+| gain at 1 kHz, 10 mVpp, read 50 ms after an electrode common-mode step | at least 39.5, at most 40.5 | 39.895 | dB | ff_hot estep=-0.6 mains=0 | 39.895 | 39.92 | met on the schematic |
+| THD at 1 kHz, 10 mVpp, read 50 ms after an electrode common-mode step | at most -60 | -89.573 | dBc | ss_cold estep=-0.6 mains=0 | -93.709 | -89.573 | met on the schematic |
+| gain at 1 kHz read 50 ms after a +0.25 V electrode common-mode step with 200 mVpp of 50 Hz on top | at least 39.5, at most 40.5 | 39.92 | dB | ss_cold estep=0.25 mains=0.2 | 39.92 | 39.92 | met on the schematic |
+| THD at 1 kHz read 50 ms after a +0.25 V electrode common-mode step with 200 mVpp of 50 Hz on top | at most -60 | -89.759 | dBc | ss_cold estep=0.25 mains=0.2 | -89.759 | -89.759 | met on the schematic |
+| reset pulses after the start-up reset during 2 s of a 16 mVpp differential tone at 1 Hz | at most 0 | 0 |  | tt frequency=1 mains=0 periods=2 tone=0.016 | 0 | 0 | met on the schematic |
+| reset pulses after the start-up reset during 0.2 s of a 16 mVpp differential tone at 10 Hz | at most 0 | 0 |  | tt frequency=10 mains=0 periods=2 tone=0.016 | 0 | 0 | met on the schematic |
+| reset pulses after the start-up reset during 12 ms of a 16 mVpp differential tone at 5 kHz | at most 0 | 0 |  | tt frequency=5000 mains=0 periods=60 tone=0.016 | 0 | 0 | met on the schematic |
+| reset pulses after the start-up reset during 40 ms of 200 mVpp of 50 Hz common mode at the electrodes | at most 0 | 0 |  | tt frequency=50 mains=0.2 periods=2 tone=0 | 0 | 0 | met on the schematic |
 
-The model's figures come from the model bench, which fits the model at each corner and compares its THD with the transistors' on a tone raised over a quarter period (-92.6, -90.1 and -89.9 dBc on transistors against -94.5, -91.2 and -88.4 dBc on the model at tt, ss_cold and ff_hot). Its dynamic range uses the model's own integrated noise (3.20, 2.98 and 3.60 uVrms), which is lower than the noise row's. At ss_cold it rests on an extrapolated swing limit, and the transistors there reach 1% THD between 10 and 20 mVpp against the model's 47.9 mVpp, so the 75.1 dB at ss_cold is not credible (doc/datasheet.md lists where the model does not hold). The THD row at 10 Hz over mismatch is missed and listed in signoff/pending, with start-up from supplies slower than 2 ms with en tied to VDD and THD at 1 kHz over mismatch at the crossing ff, 1.7 V, 70 C (doc/notes/crossings.md). The drawn core alone, in `signoff run signoff/core.toml`, gives an open-loop gain of 93.17, 93.13 and 91.44 dB at tt, ss_cold and ff_hot.
+Four rows are open and listed in signoff/pending. The tail margin has no figure, because the headroom bench's DC sweep of the sixteen-unit pseudo-resistor does not converge at ss_cold, where the row is set (at tt it gives 192.6 mV). The model's two rows have no figure at ss_cold, where the model bench cannot resolve the pseudo-resistor's current (1.35 and 1.78 dB, and 67.0 and 66.3 dB, at tt and ff_hot). After a 25 mV differential step at ff_hot the watch's reset leaves the output a few millivolts outside the settle criterion 20 ms after the step. The stretch row on the high-pass corner at tt reads the ac bench, whose operating point at tt comes from its start-up transient with the pseudo-resistors still settling, so it reads 5.8e-5 Hz where the element bench gives 0.0050 Hz. The drawn core alone, in `signoff run signoff/core.toml`, gives an open-loop gain of 93.16, 93.13 and 92.98 dB at tt, ss_cold and ff_hot.
 
 The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch at each summing node, referred through Cin, to what ngspice reports, because ngspice's BSIM4 gives those devices far less noise than that at zero bias. Where Newton's method finds no operating point (at ss_cold for the pseudo-resistors, and at every corner since the watch closes a loop through the reset timer), the small-signal benches start from 20 ms of start-up transient, which settles every figure but the high-pass corner at ss_cold; doubling it moved the figures by less than 0.03 dB, 0.001 uVrms or 0.7 us (doc/notes/meas-operating-point-transient.md). They print op_transient, the number of operating points that came from it. The noise bench's amplifier deck starts that way at every corner, and its pseudo-resistor term comes from a separate replica deck. The transient benches resolve currents to 1e-15 A and the small-signal benches to 1e-18 A (doc/notes/meas-transient-abstol.md). The headroom bench reads the tail current from the OTA's own supply current, with the tail on and with its gate at VDD (doc/notes/meas-headroom-supply.md).
 
