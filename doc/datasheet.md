@@ -156,11 +156,11 @@ A large differential step at the electrodes drives the outputs to their limits. 
 
 | Corner | Settled again after a 100 mV step | After a 25 mV step | Largest step not caught |
 |---|---|---|---|
-| tt | 5.2 ms | 5.2 ms | 19 mV |
-| ss_cold | 8.6 ms | 8.6 ms | 17.5 mV |
-| ff_hot | 3.2 ms | 3.2 ms | 19 mV |
+| tt | 5.20 ms | 5.21 ms | 19 mV |
+| ss_cold | 8.65 ms | 8.66 ms | 17.5 mV |
+| ff_hot | 3.18 ms | not within 20 ms | 19 mV |
 
-The figures are from the recover bench (`signoff sim signoff/bioamp.toml recover --corner tt,ss_cold,ff_hot --samples 0`, and `--at dstep=...` for the last column), with the OTA and the CMFB extracted and the watch from its schematic. Settled means the settle criterion of the start-up rows: output common mode within 10 mV of VDD/2, differential output within 20 mV, both summing nodes within 30 mV of vcm. A smaller step is left to the high-pass corner. It leaves the output offset by 100 times the step, up to the edge of the output range for steps beyond about 16 mV, and the offset decays with the high-pass time constant, about 30 s at tt, 0.26 s at ff_hot and hours at ss_cold. Where that matters, toggle en, which runs the same reset.
+The settling figures are from the recover bench in the whole run of this revision (`bash .ci/run`, commit cfb3aa9), with the OTA and the CMFB extracted and the watch from its schematic. After a 25 mV step at ff_hot the watch trips and the reset runs, but the reset leaves the differential output a few millivolts outside the settle criterion's 20 mV, and the high-pass corner then removes it within about a second; this case is listed in signoff/pending. The last column is from `signoff sim signoff/bioamp.toml recover --corner C --samples 0 --at dstep=...` with the earlier W 4, L 4 gate pair and the first release's pseudo-resistor, and was not rerun. Settled means the settle criterion of the start-up rows: output common mode within 10 mV of VDD/2, differential output within 20 mV, both summing nodes within 30 mV of vcm. A smaller step is left to the high-pass corner. It leaves the output offset by 100 times the step, up to the edge of the output range for steps beyond about 16 mV, and the offset decays with the high-pass time constant, about 30 s at tt, 0.26 s at ff_hot and hours at ss_cold. Where that matters, toggle en, which runs the same reset.
 
 Without the watch the first release needed 1.5 s at ff_hot, 197 s at tt and about 3.4 hours at ss_cold to recover from a 100 mV step (model, `make records`).
 
@@ -170,11 +170,11 @@ An electrode common-mode step after the reset reaches the OTA's gates almost who
 
 | Corner | Gain, THD 50 ms after +0.4 V | After -0.6 V |
 |---|---|---|
-| tt | 39.900 dB, -93.1 dBc | 39.901 dB, -93.1 dBc |
-| ss_cold | 39.908 dB, -90.2 dBc | 39.908 dB, -90.0 dBc |
-| ff_hot | 39.886 dB, -89.6 dBc | 39.884 dB, -88.1 dBc |
+| tt | 39.911 dB, -93.7 dBc | 39.911 dB, -93.7 dBc |
+| ss_cold | 39.920 dB, -89.6 dBc | 39.920 dB, -89.6 dBc |
+| ff_hot | 39.898 dB, -91.1 dBc | 39.895 dB, -91.1 dBc |
 
-A +0.25 V step at ss_cold with 200 mVpp of 50 Hz common mode on top gives 39.905 dB and -70.6 dBc 50 ms after the step. The figures are from the cmrecover bench (`signoff sim signoff/bioamp.toml cmrecover --corner C --samples 0`), with the watch from its schematic. Smaller steps that keep the gates inside the window need no reset, and the first release's step table (doc/notes/core-cm-step.md) gives their limits.
+A +0.25 V step at ss_cold with 200 mVpp of 50 Hz common mode on top gives 39.920 dB and -89.8 dBc 50 ms after the step. The figures are from the cmrecover bench in the whole run of this revision (`bash .ci/run`, commit cfb3aa9), with the watch from its schematic. Smaller steps that keep the gates inside the window need no reset, and the first release's step table (doc/notes/core-cm-step.md) gives their limits.
 
 ### Supply ramp with en tied to VDD
 
