@@ -125,11 +125,11 @@ With the OTA and the CMFB drawn and extracted, the whole amplifier was read agai
      - ``make antenna`` (part of ``make test``) with its planted case tests/faults/cmfb_gate_bus_long.patch in tests/test_antenna.py
    * - 22. A 100 mV differential electrode step rails the outputs until the saturated pseudo-resistor current brings the summing nodes back: 1.5 s at ff_hot, 197 s at tt and 3.4 hours at ss_cold.
      - serious
-     - The watch (spice/watch.spice) runs the reset again when the gate difference stays beyond about 5 mV of one sign for more than half of about 5 ms. The settle criterion holds again 5.2 ms (tt), 8.6 ms (ss_cold) and 3.2 ms (ff_hot) after a 100 mV step.
+     - The watch (spice/watch.spice) runs the reset again when the gate difference stays beyond about 5 mV of one sign for more than half of about 5 ms. The settle criterion holds again 5.2 ms (tt), 8.7 ms (ss_cold) and 3.2 ms (ff_hot) after a 100 mV step (whole run of this revision).
      - row ``recovery_differential_step`` at every corner (``recover``), doc/notes/aux-watch.md
    * - 23. A +0.3 V electrode common-mode step after the reset left 4.7 dB of gain at ss_cold until en toggled.
      - moderate
-     - The watch's common-mode detector trips when the mean of the gates stays outside vcm - 0.3 V to vcm + 0.15 V. 50 ms after +0.4 V and -0.6 V steps the gain is 39.88 to 39.91 dB and THD -88.1 to -93.1 dBc at every corner.
+     - The watch's common-mode detector trips when the mean of the gates stays outside vcm - 0.3 V to vcm + 0.15 V. 50 ms after +0.4 V and -0.6 V steps the gain is 39.90 to 39.92 dB and THD -89.6 to -93.7 dBc at every corner.
      - rows ``recovery_common_mode_gain`` and ``recovery_common_mode_thd`` (``cmrecover``)
    * - 24. ``make``, the main job, stopped with exit 2 at the headroom bench at tt, because the tail current stayed within 1% over the bench's whole 0.15 V sweep there.
      - moderate
@@ -137,7 +137,7 @@ With the OTA and the CMFB drawn and extracted, the whole amplifier was read agai
      - ``headroom`` at every corner, doc/notes/meas-headroom.md
    * - 26. A +0.25 V common-mode step with 200 mVpp of 50 Hz at ss_cold keeps the gates outside the window for 92% of each cycle, and a persistence timer that empties whenever they dip back inside never trips.
      - serious
-     - Each persistence timer discharges at its charge current, so a condition present for more than half of each cycle builds up. At ss_cold the case gives 39.905 dB and -70.6 dBc 50 ms after the step.
+     - Each persistence timer discharges at its charge current, so a condition present for more than half of each cycle builds up. At ss_cold the case gives 39.920 dB and -89.8 dBc 50 ms after the step.
      - rows ``recovery_common_mode_mains_gain`` and ``recovery_common_mode_mains_thd`` at ss_cold
    * - 27. A detector on the output level trips on a 1 Hz tone of 18 mVpp, stores its own peak in the reset and trips again every cycle.
      - serious
@@ -166,4 +166,4 @@ With the OTA and the CMFB drawn and extracted, the whole amplifier was read agai
    * - 34. A loop detector with a 20 mV threshold misses every electrode step up to about 40 mV, which rails the output.
      - serious
      - Signed detection with a threshold of about 5 mV and a persistence that only a steady excess fills. The nfet pair that sets the threshold is W 8 um, L 8 um, about 160 fF on each summing node, because W 1, L 2 had about 5 mV of offset at one sigma and W 4, L 4 left one seed of 30 at its threshold, tripping at rest (doc/notes/aux-watch-mismatch.md). After a 25 mV step at ff_hot the reset leaves the output a few mV outside the settle criterion, which stays pending.
-     - row ``recovery_differential_step`` with a 25 mV step (5.2 ms at tt, 8.6 ms at ss_cold, 3.2 ms at ff_hot)
+     - row ``recovery_differential_step`` with a 25 mV step (5.2 ms at tt, 8.7 ms at ss_cold, and not within 20 ms at ff_hot, which is pending)
