@@ -17,3 +17,7 @@ The figures come from `make crossings`, which runs `signoff sim bench/crossings.
 ## After the hot-corner sizing
 
 With the sixteen-unit pseudo-resistor and the sub-hertz averager (see the hot-corner sizing note) only the tran bench at ff, 1.7 V, 70 C was run again, by `signoff sim bench/crossings.toml tran --corner ff_hot --at vdd=1.7 -j 1`, OTA and CMFB extracted. It gives 39.90 dB and -83.3 dBc without mismatch, and over the 30 seeds a worst THD of -64.2 dBc (seed 10, against -58.4 dBc in seed 16 before), gain 39.890 to 39.903 dB, reset offset at most 1.11 mV and output CM error at most 5.23 mV. That case is met and has left signoff/pending. `make crossings` was not rerun as a whole, so the table above still shows the first sizing.
+
+## Partial rerun with the watch
+
+`make crossings` was started once more on this revision (watch, sixteen-unit pseudo-resistor, sub-hertz averager, symmetric core) and stopped after the first crossing, ss at 1.7 V and 70 C, for time. There the OTA gives 93.47 dB, the common-mode loop 73.0 to 74.4 deg and the start-up from enable 83.7 to 84.0 us, so those blocks work. The pseudo-resistor's element bench stops on its own check: with every voltage shifted down by VDD/2 its operating point puts the last unit's well at -0.28 V (v(xdut.w8)), which the bench refuses. The other four crossings and the tran bench at this one were not rerun, so the table at the top still shows the first sizing, and the tran figures above the first hot-corner sizing.
