@@ -1,6 +1,6 @@
 # Biopotential amplifier for SKY130
 
-This IP is the analog front end of a wearable cardiac and muscle-monitoring chip. It is an AC-coupled, capacitive-feedback amplifier with a fully differential output, 40 dB of gain and at most 6 uVrms of input noise, and it drives the chip's SAR converter from one 1.7 V to 1.9 V supply between 0 C and 70 C, with no trim. The input capacitors block the electrodes' DC offset, the capacitor ratio sets the gain, and PMOS pseudo-resistors across the feedback capacitors give the DC path and a high-pass corner of at most 1 Hz at every corner (0.62 Hz at ff_hot, where they conduct most). The OTA is a fully differential, current-scaled folded cascode: each cascode branch carries about a tenth of an input device's current, so nearly all of the current goes into the weak-inversion PMOS input pair, which dominates the noise, while the long NMOS sinks keep the output resistance and the open-loop gain high (93.2 dB at tt on the schematic, from the ota_open bench of `make elements`). A watch (spice/watch.spice) looks at the OTA's gates and runs the reset again by itself when an electrode overload leaves the loop or the input common mode lost, so the outputs come back within about 10 ms instead of seconds to hours.
+This IP is the analog front end of a wearable cardiac and muscle-monitoring chip. It is an AC-coupled, capacitive-feedback amplifier with a fully differential output, 40 dB of gain and at most 6 uVrms of input noise, and it drives the chip's SAR converter from one 1.7 V to 1.9 V supply between 0 C and 70 C, with no trim. The input capacitors block the electrodes' DC offset, the capacitor ratio sets the gain, and PMOS pseudo-resistors across the feedback capacitors give the DC path and a high-pass corner of at most 1 Hz at every corner (0.62 Hz at ff_hot, where they conduct most, from the ac bench on the extracted core in the run named under Results). The OTA is a fully differential, current-scaled folded cascode: each cascode branch carries about a tenth of an input device's current, so nearly all of the current goes into the weak-inversion PMOS input pair, which dominates the noise, while the long NMOS sinks keep the output resistance and the open-loop gain high (93.2 dB at tt on the schematic, from the ota_open bench of `make elements`). A watch (spice/watch.spice) looks at the OTA's gates and runs the reset again by itself when an electrode overload leaves the loop or the input common mode lost, so the outputs come back within 3 to 9 ms of a 100 mV step instead of seconds to hours (recover bench, extracted core, the run named under Results).
 
 ```
             Cfb, pseudo-resistor, reset switch
