@@ -26,7 +26,7 @@ This IP is the analog front end of a wearable cardiac and muscle-monitoring chip
 | Pin | Direction | Description |
 |---|---|---|
 | inp, inn | input | Electrode inputs, AC-coupled, DC level anywhere from 0 V to VDD |
-| outp, outn | output | Differential output, common mode VDD/2, for a 10 pF load on each pin |
+| outp, outn | output | Differential output, common mode VDD/2, for 10 pF on each pin, connected at all times. With much less than 10 pF on an output, as when a converter disconnects its sampling capacitor while it converts, the common-mode loop oscillates. |
 | iref | input | Reference current, 1 uA into the pin |
 | en | input | Enable, active high. Each rising edge runs the reset of the summing nodes, and the watch runs the same reset by itself after an overload. With en tied to VDD the amplifier starts from linear supply ramps of 2 ms or faster to full scale. With a slower or exponentially settling supply, en must rise after the supply has settled (doc/notes/aux-reset-slow-supply.md). |
 | vdd, vss | supply | 1.7 V to 1.9 V, and ground |

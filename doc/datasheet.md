@@ -27,7 +27,7 @@ The IP is an AC-coupled, capacitive-feedback amplifier with a fully differential
 | Pin | Direction | Description |
 |---|---|---|
 | inp, inn | input | Electrode inputs, AC-coupled. The DC level may lie anywhere from 0 V to VDD. |
-| outp, outn | output | Differential output, common mode VDD/2, for a 10 pF load on each pin |
+| outp, outn | output | Differential output, common mode VDD/2, for 10 pF on each pin, connected at all times |
 | iref | input | Reference current, 1 uA into the pin from the chip's bias distribution |
 | en | input | Enable, active high. Each rising edge runs the reset of the summing nodes (about 70 to 80 us). The watch runs the same reset by itself after an overload, so en need not be toggled in use. With a supply that ramps slower than 3 ms, en must rise after the supply has settled. |
 | vdd | supply | 1.7 V to 1.9 V |
@@ -40,9 +40,11 @@ The IP is an AC-coupled, capacitive-feedback amplifier with a fully differential
 | Supply voltage | 1.7 | 1.8 | 1.9 | V |
 | Temperature | 0 | 27 | 70 | C |
 | Reference current into iref | | 1 | | uA |
-| Load on each output | | 10 | | pF |
+| Load on each output, connected at all times | 10 | 10 | | pF |
 | Source impedance of each electrode, as simulated | | 10 kohm with 10 pF | | |
 | Supply ramp with en tied to VDD, linear, to full scale | | | 2 | ms |
+
+The load must stay connected. With much less than 10 pF on an output, as when a converter disconnects its sampling capacitor while it converts, the common-mode loop oscillates. Such lighter loads fail. The benches load each output with 10 pF only, and every figure in this datasheet is for that load.
 
 The figures below were simulated at three corners: tt (typical process, 1.8 V, 27 C), ss_cold (slow process, 1.7 V, 0 C, high resistance and capacitance) and ff_hot (fast process, 1.9 V, 70 C, low resistance and capacitance). Rows over mismatch use 30 fixed seeds.
 
