@@ -165,5 +165,9 @@ With the OTA and the CMFB drawn and extracted, the whole amplifier was read agai
      - ``ac``, ``cmrr``, ``loop_dm``, ``loop_cm``, ``enable`` and ``noise``, doc/notes/meas-operating-point-transient.md
    * - 34. A loop detector with a 20 mV threshold misses every electrode step up to about 40 mV, which rails the output.
      - serious
-     - Signed detection with a threshold of about 5 mV and a persistence that only a steady excess fills. The nfet pair that sets the threshold is W 8 um, L 8 um, about 160 fF on each summing node, because W 1, L 2 had about 5 mV of offset at one sigma and W 4, L 4 left one seed of 30 at its threshold, tripping at rest (doc/notes/aux-watch-mismatch.md). After a 25 mV step at ff_hot the reset leaves the output a few mV outside the settle criterion, which stays pending.
-     - row ``recovery_differential_step`` with a 25 mV step (5.2 ms at tt, 8.7 ms at ss_cold, and not within 20 ms at ff_hot, which is pending)
+     - Signed detection with a threshold of about 5 mV and a persistence that only a steady excess fills. The nfet pair that sets the threshold is W 8 um, L 8 um, about 160 fF on each summing node, because W 1, L 2 had about 5 mV of offset at one sigma and W 4, L 4 left one seed of 30 at its threshold, tripping at rest (doc/notes/aux-watch-mismatch.md).
+     - row ``recovery_differential_step`` with a 25 mV step (5.2 ms at tt, 8.7 ms at ss_cold, 3.2 ms at ff_hot)
+   * - 35. Under the trapezoidal rule the recover bench's outcome changed with time step: -105 mV left after 25 mV at ff_hot (20 us), a second reset at tt (2 us).
+     - moderate
+     - Gear integration, 5 us step: 3.21 ms.
+     - ``recover``, doc/notes/meas-recover-max-step.md

@@ -33,7 +33,7 @@ This IP is the analog front end of a wearable cardiac and muscle-monitoring chip
 
 ## Results
 
-The figures below are signoff's own table from `bash .ci/run` (`make test`, which runs `signoff run signoff/bioamp.toml`) of 2026-12-26 on commit cfb3aa9, on the design of this revision. It took 23 minutes of wall time and 159 CPU-minutes on this 8-core machine. The datasheet, doc/datasheet.md, gives the figures by corner with the application notes. The OTA and the CMFB are simulated from their extracted layout (capacitance only) and every other block from its schematic with estimated wire loads between blocks, which signoff's table calls "on the schematic" because part of the circuit is still schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C). Rows with mismatch use 30 fixed seeds. The rows after the stretch high-pass row are the project's own.
+The figures below are signoff's own table from `bash .ci/run` (`make test`, which runs `signoff run signoff/bioamp.toml`) of 2026-12-26 on commit cfb3aa9, on the design of this revision. It took 23 minutes of wall time and 159 CPU-minutes on this 8-core machine. The datasheet, doc/datasheet.md, gives the figures by corner with the application notes. The OTA and the CMFB are simulated from their extracted layout (capacitance only) and every other block from its schematic with estimated wire loads between blocks, which signoff's table calls "on the schematic" because part of the circuit is still schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C). Rows with mismatch use 30 fixed seeds. The rows after the stretch high-pass row are the project's own. The row on the settle criterion after a differential electrode step is from `signoff sim signoff/bioamp.toml recover --corner tt,ss_cold,ff_hot` on the same design, with the recover bench's Gear integration and maximum time step of 5 us.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The figures below are signoff's own table from `bash .ci/run` (`make test`, whic
 | THD for a 10 mVpp differential input at 10 Hz, the lower end of the noise band, read from 0.6 s after the tone starts | at most -60 | -82.064 | dBc | ff_hot | -93.245 | -82.064 | met on the schematic |
 | lower -3 dB corner from the ac bench at every corner; at tt and ss_cold its operating point falls back to a start-up transient that leaves the pseudo-resistors unsettled, so it reads low there, and the pseudores element bench gives 0.005 Hz at tt | at most 1 | 0.61766 | Hz | ff_hot | 4.5662e-05 | 0.61766 | met on the schematic |
 | THD for a 10 mVpp differential input at 10 Hz, worst of the fixed-seed mismatch samples | at most -60 | -65.72 | dBc | ff_hot sample 11 | -81.019 | -65.72 | met on the schematic |
-| settle criterion holds again after a differential electrode step, from the step | at most 20000 | 21000 | us | ff_hot dstep=0.025 | 3183.4 | 21000 | missed on the schematic |
+| settle criterion holds again after a differential electrode step, from the step | at most 20000 | 8656.1 | us | ss_cold dstep=0.025 | 3188.4 | 8656.1 | met on the schematic |
 | gain at 1 kHz, 10 mVpp, read 50 ms after an electrode common-mode step | at least 39.5, at most 40.5 | 39.895 | dB | ff_hot estep=-0.6 mains=0 | 39.895 | 39.92 | met on the schematic |
 | THD at 1 kHz, 10 mVpp, read 50 ms after an electrode common-mode step | at most -60 | -89.573 | dBc | ss_cold estep=-0.6 mains=0 | -93.709 | -89.573 | met on the schematic |
 | gain at 1 kHz read 50 ms after a +0.25 V electrode common-mode step with 200 mVpp of 50 Hz on top | at least 39.5, at most 40.5 | 39.92 | dB | ss_cold estep=0.25 mains=0.2 | 39.92 | 39.92 | met on the schematic |
@@ -70,9 +70,9 @@ The figures below are signoff's own table from `bash .ci/run` (`make test`, whic
 | reset pulses after the start-up reset during 12 ms of a 16 mVpp differential tone at 5 kHz | at most 0 | 0 |  | tt frequency=5000 mains=0 periods=60 tone=0.016 | 0 | 0 | met on the schematic |
 | reset pulses after the start-up reset during 40 ms of 200 mVpp of 50 Hz common mode at the electrodes | at most 0 | 0 |  | tt frequency=50 mains=0.2 periods=2 tone=0 | 0 | 0 | met on the schematic |
 
-Four rows are open and listed in signoff/pending. The tail margin has no figure, because the headroom bench's DC sweep of the sixteen-unit pseudo-resistor does not converge at ss_cold, where the row is set (at tt it gives 192.6 mV). The model's two rows have no figure at ss_cold, where the model bench cannot resolve the pseudo-resistor's current (1.35 and 1.78 dB, and 67.0 and 66.3 dB, at tt and ff_hot). After a 25 mV differential step at ff_hot the watch's reset leaves the output a few millivolts outside the settle criterion 20 ms after the step. The stretch row on the high-pass corner at tt reads the ac bench, whose operating point at tt comes from its start-up transient with the pseudo-resistors still settling, so it reads 5.8e-5 Hz where the element bench gives 0.0050 Hz. The drawn core alone, in `signoff run signoff/core.toml`, gives an open-loop gain of 93.16, 93.13 and 92.98 dB at tt, ss_cold and ff_hot.
+Three rows are open and listed in signoff/pending. The tail margin has no figure, because the headroom bench's DC sweep of the sixteen-unit pseudo-resistor does not converge at ss_cold, where the row is set (at tt it gives 192.6 mV). The model's two rows have no figure at ss_cold, where the model bench cannot resolve the pseudo-resistor's current (1.35 and 1.78 dB, and 67.0 and 66.3 dB, at tt and ff_hot). The stretch row on the high-pass corner at tt reads the ac bench, whose operating point at tt comes from its start-up transient with the pseudo-resistors still settling, so it reads 5.8e-5 Hz where the element bench gives 0.0050 Hz. The drawn core alone, in `signoff run signoff/core.toml`, gives an open-loop gain of 93.16, 93.13 and 92.98 dB at tt, ss_cold and ff_hot.
 
-The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch at each summing node, referred through Cin, to what ngspice reports, because ngspice's BSIM4 gives those devices far less noise than that at zero bias. Where Newton's method finds no operating point (at ss_cold for the pseudo-resistors, and at every corner since the watch closes a loop through the reset timer), the small-signal benches start from 20 ms of start-up transient, which settles every figure but the high-pass corner at ss_cold; doubling it moved the figures by less than 0.03 dB, 0.001 uVrms or 0.7 us (doc/notes/meas-operating-point-transient.md). They print op_transient, the number of operating points that came from it. The noise bench's amplifier deck starts that way at every corner, and its pseudo-resistor term comes from a separate replica deck. The transient benches resolve currents to 1e-15 A and the small-signal benches to 1e-18 A (doc/notes/meas-transient-abstol.md). The headroom bench reads the tail current from the OTA's own supply current, with the tail on and with its gate at VDD (doc/notes/meas-headroom-supply.md).
+The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch at each summing node, referred through Cin, to what ngspice reports, because ngspice's BSIM4 gives those devices far less noise than that at zero bias. Where Newton's method finds no operating point (at ss_cold for the pseudo-resistors, and at every corner since the watch closes a loop through the reset timer), the small-signal benches start from 20 ms of start-up transient, which settles every figure but the high-pass corner at ss_cold; doubling it moved the figures by less than 0.03 dB, 0.001 uVrms or 0.7 us (doc/notes/meas-operating-point-transient.md). They print op_transient, the number of operating points that came from it. The noise bench's amplifier deck starts that way at every corner, and its pseudo-resistor term comes from a separate replica deck. The transient benches resolve currents to 1e-15 A and the small-signal benches to 1e-18 A (doc/notes/meas-transient-abstol.md). The recover bench integrates with Gear's method at a maximum step of 5 us, because under the trapezoidal rule its outcome at the watch's reset changed with the time step (doc/notes/meas-recover-max-step.md). The headroom bench reads the tail current from the OTA's own supply current, with the tail on and with its gate at VDD (doc/notes/meas-headroom-supply.md).
 
 ## Sign-off
 

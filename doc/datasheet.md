@@ -72,7 +72,7 @@ The figures below were simulated at three corners: tt (typical process, 1.8 V, 2
 | Phase margin, common-mode loop | | 73.2 | 73.3 | 82.6 | deg | extracted core, loop_cm |
 | Settling after a 2 ms supply ramp | en tied to VDD, electrodes at 0, VDD/2, VDD | 77.6 | 96.2 | 122.8 | us | extracted core, ramp |
 | Settling after en rises | electrodes at 0, VDD/2, VDD | 70.3 | 76.8 | 84.7 | us | extracted core, enable |
-| Settling after a differential electrode step | 25 mV and 100 mV, the watch's reset | 3.18 | 5.21 | not met | ms | extracted core, recover (ff_hot after 25 mV misses 20 ms) |
+| Settling after a differential electrode step | 25 mV and 100 mV, the watch's reset | 3.19 | 5.21 | 8.66 | ms | extracted core, recover |
 | Differential offset after the reset | tt, 30 seeds | 0.02 | | 0.91 | mV | extracted core, tran |
 | Output common mode against VDD/2 | after the reset, tt, 30 seeds | 0.51 | | 7.39 | mV | extracted core, tran |
 | Open-loop gain of the OTA | drawn core alone | 92.98 | 93.16 | 93.16 | dB | extracted layout, ota_open |
@@ -82,7 +82,7 @@ The figures below were simulated at three corners: tt (typical process, 1.8 V, 2
 
 Least and greatest are over tt, ss_cold and ff_hot, or over the 30 seeds where the conditions say so, and typical is tt. The ac bench's operating point at tt and ss_cold comes from its start-up transient, in which the pseudo-resistors' inner nodes are still settling, so its lower corner reads low there (5.8e-5 Hz at tt); the table gives the element bench's 0.0050 Hz at tt instead, and at ss_cold the stack's conductance lies at the simulator's floor. The tail margin at ss_cold, where the specification sets it, has no figure, because the headroom bench's DC sweep of the sixteen-unit pseudo-resistor does not converge there (doc/notes/meas-headroom-sixteen-units.md); the first release's eight-unit stack gave 55.5 mV in the worst of 30 seeds. The model bench stops at ss_cold, where it cannot resolve the pseudo-resistor's current (doc/notes/model-averager-leak.md), so the model's figures are for tt and ff_hot.
 
-The source column names where a figure comes from. "Extracted core" means the OTA and the CMFB simulated from their extracted layout (capacitance only) and every other block, the watch included, from its schematic with estimated wire loads, which signoff's own table calls "on the schematic". "Model" means the Verilog-A model fitted at the same corner. Every figure in the table is from `bash .ci/run` (`make test`, which runs `signoff run signoff/bioamp.toml` and `signoff run signoff/core.toml`) of 2026-12-26 on commit cfb3aa9, which took 23 minutes of wall time and 159 CPU-minutes on this 8-core machine. The exceptions are the noise densities, read from the same run's density.txt of the noise bench, the lower corner at tt, from the pseudores element bench of the same run (`make elements`), and the tail margin at tt, from `signoff sim signoff/bioamp.toml headroom --corner tt --samples 0` on the same design.
+The source column names where a figure comes from. "Extracted core" means the OTA and the CMFB simulated from their extracted layout (capacitance only) and every other block, the watch included, from its schematic with estimated wire loads, which signoff's own table calls "on the schematic". "Model" means the Verilog-A model fitted at the same corner. Every figure in the table is from `bash .ci/run` (`make test`, which runs `signoff run signoff/bioamp.toml` and `signoff run signoff/core.toml`) of 2026-12-26 on commit cfb3aa9, which took 23 minutes of wall time and 159 CPU-minutes on this 8-core machine. The exceptions are the noise densities, read from the same run's density.txt of the noise bench, the lower corner at tt, from the pseudores element bench of the same run (`make elements`), the tail margin at tt, from `signoff sim signoff/bioamp.toml headroom --corner tt --samples 0` on the same design, and the settling after a differential electrode step, from `signoff sim signoff/bioamp.toml recover --corner tt,ss_cold,ff_hot` on the same design, with the recover bench's Gear integration and maximum time step of 5 us.
 
 ## Curves
 
@@ -160,9 +160,9 @@ A large differential step at the electrodes drives the outputs to their limits. 
 |---|---|---|---|
 | tt | 5.20 ms | 5.21 ms | 19 mV |
 | ss_cold | 8.65 ms | 8.66 ms | 17.5 mV |
-| ff_hot | 3.18 ms | not within 20 ms | 19 mV |
+| ff_hot | 3.19 ms | 3.21 ms | 19 mV |
 
-The settling figures are from the recover bench in the whole run of this revision (`bash .ci/run`, commit cfb3aa9), with the OTA and the CMFB extracted and the watch from its schematic. After a 25 mV step at ff_hot the watch trips and the reset runs, but the reset leaves the differential output a few millivolts outside the settle criterion's 20 mV, and the high-pass corner then removes it within about a second; this case is listed in signoff/pending. The last column is from `signoff sim signoff/bioamp.toml recover --corner C --samples 0 --at dstep=...` with the earlier W 4, L 4 gate pair and the first release's pseudo-resistor, and was not rerun. Settled means the settle criterion of the start-up rows: output common mode within 10 mV of VDD/2, differential output within 20 mV, both summing nodes within 30 mV of vcm. A smaller step is left to the high-pass corner. It leaves the output offset by 100 times the step, up to the edge of the output range for steps beyond about 16 mV, and the offset decays with the high-pass time constant, about 30 s at tt, 0.26 s at ff_hot and hours at ss_cold. Where that matters, toggle en, which runs the same reset.
+The settling figures are from the recover bench, `signoff sim signoff/bioamp.toml recover --corner tt,ss_cold,ff_hot` on the design of this revision, with the OTA and the CMFB extracted and the watch from its schematic. They are counted from the step. The bench integrates with Gear's method at a maximum time step of 5 us, and a 1 us step moves the six figures by at most 22 us (doc/notes/meas-recover-max-step.md). The last column is from `signoff sim signoff/bioamp.toml recover --corner C --samples 0 --at dstep=...` with the earlier W 4, L 4 gate pair and the first release's pseudo-resistor, and was not rerun. Settled means the settle criterion of the start-up rows: output common mode within 10 mV of VDD/2, differential output within 20 mV, both summing nodes within 30 mV of vcm. A smaller step is left to the high-pass corner. It leaves the output offset by 100 times the step, up to the edge of the output range for steps beyond about 16 mV, and the offset decays with the high-pass time constant, about 30 s at tt, 0.26 s at ff_hot and hours at ss_cold. Where that matters, toggle en, which runs the same reset.
 
 Without the watch the first release needed 1.5 s at ff_hot, 197 s at tt and about 3.4 hours at ss_cold to recover from a 100 mV step (model, `make records`).
 
