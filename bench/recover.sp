@@ -4,9 +4,8 @@ Biopotential amplifier, recovery after a differential electrode step
 .option gmin=1e-18 abstol=1e-15 method=gear
 * abstol is 1e-15, not 1e-18 as in the small-signal benches, as in the other transient benches
 * (doc/notes/meas-transient-abstol.md).
-* Gear integration and a maximum step of 5 us: under the trapezoidal rule the watch's femtofarad
-* nodes jumped at the reset's edges and the outcome changed with the time step; with Gear it does not
-* from 0.5 us to 5 us (doc/notes/meas-recover-max-step.md).
+* Gear, because under the trapezoidal rule the watch's femtofarad nodes jumped at the reset's edges
+* and the outcome changed with the time step (doc/notes/meas-recover-integration.md).
 
 * dstep is the step between the electrodes, in V, given by --at dstep=...
 vdd vdd 0 pwl(0 0 20u {vdd})

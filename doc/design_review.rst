@@ -170,4 +170,4 @@ With the OTA and the CMFB drawn and extracted, the whole amplifier was read agai
    * - 35. Under the trapezoidal rule the recover bench's outcome changed with time step: -105 mV left after 25 mV at ff_hot (20 us), a second reset at tt (2 us).
      - moderate
      - Gear integration, 5 us step: 3.21 ms.
-     - ``recover``, doc/notes/meas-recover-max-step.md
+     - ``recover``, doc/notes/meas-recover-integration.md

@@ -33,7 +33,7 @@ This IP is the analog front end of a wearable cardiac and muscle-monitoring chip
 
 ## Results
 
-The figures below are signoff's own table from `bash .ci/run` (`make test`, which runs `signoff run signoff/bioamp.toml`) of 2026-12-26 on commit cfb3aa9, on the design of this revision. It took 23 minutes of wall time and 159 CPU-minutes on this 8-core machine. The datasheet, doc/datasheet.md, gives the figures by corner with the application notes. The OTA and the CMFB are simulated from their extracted layout (capacitance only) and every other block from its schematic with estimated wire loads between blocks, which signoff's table calls "on the schematic" because part of the circuit is still schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C). Rows with mismatch use 30 fixed seeds. The rows after the stretch high-pass row are the project's own. The row on the settle criterion after a differential electrode step is from `signoff sim signoff/bioamp.toml recover --corner tt,ss_cold,ff_hot` on the same design, with the recover bench's Gear integration and maximum time step of 5 us.
+The figures below are signoff's own table from `bash .ci/run` (`make test`, which runs `signoff run signoff/bioamp.toml`) of 2026-12-26 on commit aa8d4b1, on the design of this revision. It took 29 minutes of wall time and 204 CPU-minutes on this 8-core machine. The datasheet, doc/datasheet.md, gives the figures by corner with the application notes. The OTA and the CMFB are simulated from their extracted layout (capacitance only) and every other block from its schematic with estimated wire loads between blocks, which signoff's table calls "on the schematic" because part of the circuit is still schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, high R and C) and ff_hot (ff, 1.9 V, 70 C, low R and C). Rows with mismatch use 30 fixed seeds. The rows after the stretch high-pass row are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The figures below are signoff's own table from `bash .ci/run` (`make test`, whic
 
 Three rows are open and listed in signoff/pending. The tail margin has no figure, because the headroom bench's DC sweep of the sixteen-unit pseudo-resistor does not converge at ss_cold, where the row is set (at tt it gives 192.6 mV). The model's two rows have no figure at ss_cold, where the model bench cannot resolve the pseudo-resistor's current (1.35 and 1.78 dB, and 67.0 and 66.3 dB, at tt and ff_hot). The stretch row on the high-pass corner at tt reads the ac bench, whose operating point at tt comes from its start-up transient with the pseudo-resistors still settling, so it reads 5.8e-5 Hz where the element bench gives 0.0050 Hz. The drawn core alone, in `signoff run signoff/core.toml`, gives an open-loop gain of 93.16, 93.13 and 92.98 dB at tt, ss_cold and ff_hot.
 
-The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch at each summing node, referred through Cin, to what ngspice reports, because ngspice's BSIM4 gives those devices far less noise than that at zero bias. Where Newton's method finds no operating point (at ss_cold for the pseudo-resistors, and at every corner since the watch closes a loop through the reset timer), the small-signal benches start from 20 ms of start-up transient, which settles every figure but the high-pass corner at ss_cold; doubling it moved the figures by less than 0.03 dB, 0.001 uVrms or 0.7 us (doc/notes/meas-operating-point-transient.md). They print op_transient, the number of operating points that came from it. The noise bench's amplifier deck starts that way at every corner, and its pseudo-resistor term comes from a separate replica deck. The transient benches resolve currents to 1e-15 A and the small-signal benches to 1e-18 A (doc/notes/meas-transient-abstol.md). The recover bench integrates with Gear's method at a maximum step of 5 us, because under the trapezoidal rule its outcome at the watch's reset changed with the time step (doc/notes/meas-recover-max-step.md). The headroom bench reads the tail current from the OTA's own supply current, with the tail on and with its gate at VDD (doc/notes/meas-headroom-supply.md).
+The noise figure adds 4kT Re(Y) of the pseudo-resistor and the open reset switch at each summing node, referred through Cin, to what ngspice reports, because ngspice's BSIM4 gives those devices far less noise than that at zero bias. Where Newton's method finds no operating point (at ss_cold for the pseudo-resistors, and at every corner since the watch closes a loop through the reset timer), the small-signal benches start from 20 ms of start-up transient, which settles every figure but the high-pass corner at ss_cold; doubling it moved the figures by less than 0.03 dB, 0.001 uVrms or 0.7 us (doc/notes/meas-operating-point-transient.md). They print op_transient, the number of operating points that came from it. The noise bench's amplifier deck starts that way at every corner, and its pseudo-resistor term comes from a separate replica deck. The transient benches resolve currents to 1e-15 A and the small-signal benches to 1e-18 A (doc/notes/meas-transient-abstol.md). The recover bench integrates with Gear's method at a maximum step of 5 us, because under the trapezoidal rule its outcome at the watch's reset changed with the time step (doc/notes/meas-recover-integration.md). The headroom bench reads the tail current from the OTA's own supply current, with the tail on and with its gate at VDD (doc/notes/meas-headroom-supply.md).
 
 ## Sign-off
 

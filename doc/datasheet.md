@@ -162,7 +162,7 @@ A large differential step at the electrodes drives the outputs to their limits. 
 | ss_cold | 8.65 ms | 8.66 ms | 17.5 mV |
 | ff_hot | 3.19 ms | 3.21 ms | 19 mV |
 
-The settling figures are from the recover bench, `signoff sim signoff/bioamp.toml recover --corner tt,ss_cold,ff_hot` on the design of this revision, with the OTA and the CMFB extracted and the watch from its schematic. They are counted from the step. The bench integrates with Gear's method at a maximum time step of 5 us, and a 1 us step moves the six figures by at most 22 us (doc/notes/meas-recover-max-step.md). The last column is from `signoff sim signoff/bioamp.toml recover --corner C --samples 0 --at dstep=...` with the earlier W 4, L 4 gate pair and the first release's pseudo-resistor, and was not rerun. Settled means the settle criterion of the start-up rows: output common mode within 10 mV of VDD/2, differential output within 20 mV, both summing nodes within 30 mV of vcm. A smaller step is left to the high-pass corner. It leaves the output offset by 100 times the step, up to the edge of the output range for steps beyond about 16 mV, and the offset decays with the high-pass time constant, about 30 s at tt, 0.26 s at ff_hot and hours at ss_cold. Where that matters, toggle en, which runs the same reset.
+The settling figures are from the recover bench, `signoff sim signoff/bioamp.toml recover --corner tt,ss_cold,ff_hot` on the design of this revision, with the OTA and the CMFB extracted and the watch from its schematic. They are counted from the step. The bench integrates with Gear's method at a maximum time step of 5 us, and a 1 us step moves the six figures by at most 22 us (doc/notes/meas-recover-integration.md). The last column is from `signoff sim signoff/bioamp.toml recover --corner C --samples 0 --at dstep=...` with the earlier W 4, L 4 gate pair and the first release's pseudo-resistor, and was not rerun. Settled means the settle criterion of the start-up rows: output common mode within 10 mV of VDD/2, differential output within 20 mV, both summing nodes within 30 mV of vcm. A smaller step is left to the high-pass corner. It leaves the output offset by 100 times the step, up to the edge of the output range for steps beyond about 16 mV, and the offset decays with the high-pass time constant, about 30 s at tt, 0.26 s at ff_hot and hours at ss_cold. Where that matters, toggle en, which runs the same reset.
 
 Without the watch the first release needed 1.5 s at ff_hot, 197 s at tt and about 3.4 hours at ss_cold to recover from a 100 mV step (model, `make records`).
 
